@@ -1,0 +1,29 @@
+KIT ?= sky130A
+BUILD := build/$(KIT)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := dcell dummy interp series
+LEAF_GDS := $(LEAVES:%=$(BUILD)/%.gds)
+CONFIG := signoff/tof64_sky130.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: all layout check clean kit
+
+all: layout
+
+layout: $(LEAF_GDS)
+
+kit:
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must point at the process kits"; exit 1; }
+
+# one magic run a cell; every script reads its sizes from the schematics
+$(BUILD)/%.gds: layout/sky130A/%.tcl layout/sky130A/common.tcl schematics/sky130A/*.spice | kit
+	@mkdir -p $(BUILD)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/$*.magic.log 2>&1 < /dev/null || (tail -20 $(BUILD)/$*.magic.log; exit 1)
+	@test -s $@
+
+check: layout
+	signoff run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

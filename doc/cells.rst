@@ -1,0 +1,128 @@
+Cells
+=====
+
+The line of tof64 is built from leaf cells that abut in rows, so that kitlock can tile it without a router.
+Schematics are SPICE subcircuits in ``schematics/KIT/``, written apart from the layouts, and layouts are
+drawn by Magic Tcl scripts in ``layout/sky130A/`` into ``build/sky130A/``. Every device size lives in the
+schematics. The layout scripts read the sizes from there, and LVS holds the drawing to them.
+
+Line cells on sky130
+--------------------
+
+All line cells run from VCTRL and carry only loads that repeat every period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - dcell
+     - inp inn outp outn tap vctrl vss
+     - Differential inverter with NMOS cross-coupling (subcircuit ``stage``), a tap driver from outp to tap
+       and an identical dummy driver on outn (subcircuit ``tapdrv``).
+   * - dummy
+     - inp inn outp outn vctrl vss
+     - The same devices and drawing as dcell, with the tap driver output left internal.
+   * - interp
+     - a mid b vss
+     - Two equal res_high_po resistors of about 10 kOhm in series, midpoint on mid.
+   * - series
+     - a b vss
+     - One res_high_po resistor of half a pair resistor, with the same width and orientation.
+
+The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the resistor lengths are in
+``interp.spice`` and ``series.spice``. They are a first cut, which kitlock size will refine.
+
+The tap driver is an inverter on VCTRL, so code 2k is the inverted tap k. Its NMOS is drawn longer than the
+minimum to keep the falling edge at least twice the tap spacing at ss_cold, where the NMOS is strongest.
+
+Floorplan
+~~~~~~~~~
+
+dcell and dummy share one outline with vss along the bottom edge and vctrl along the top edge, both on
+metal1. The differential input enters on the left edge and the output leaves on the right edge at the same
+two heights, with the crossover drawn inside the cell: the left edge carries inn at the height where the
+right edge carries outp. Abutting two cells therefore connects outp to inn and outn to inp of the next
+stage, and every positive output rises on a rising CLKREF. The tap leaves on metal2 at the middle of the top
+edge.
+
+The resistor row sits above the line, tiled as series, interp, series and so on, with the width of one
+series and one interp equal to the dcell width. Each series cell sits over one tap, and its metal1 bar along
+the bottom edge joins the two interp cells on either side, so the pairs run from tap to tap. Both resistor
+cells run their resistors vertically and carry a vss rail with a substrate tap along the top edge.
+
+dcell bench
+~~~~~~~~~~~
+
+``benches/dcell.sp`` builds a line of 36 cells (two pre-dummies, 32 stages, two post-dummies, the last one
+a dummy) with 34 interpolation pairs, series resistors on taps 0 to 32 and a code load on every code node
+and end-pair node. The code load is the input side of the planned code level shifter (an inverter on VCTRL
+and the two pull-downs of a VDD pair), built from transistors. A 12-stage unloaded line of the same stage,
+each output loaded by one minimum inverter on VDD and 5 fF, runs in the same transient.
+
+The stage delay is the mean of a rising and a falling edge from tap 0 to tap 32, divided by 32. A secant
+search on the logarithm of the delay finds VCTRL for 125 ps (lock), 100 ps and 150 ps a stage, one
+transient for each step. At lock the bench also takes the unloaded delay and the 10 to 90 % transitions of
+the driver output of stage 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+   * - vctrl_100ps_v
+     - dcell_range_fast
+     - at most 1.70 V
+   * - vctrl_150ps_v
+     - dcell_range_slow
+     - at least 0.75 V
+   * - load_ratio
+     - dcell_load_ratio
+     - at most 1.3
+   * - tap_rise_ps
+     - dcell_tap_rise
+     - at least 250 ps
+   * - tap_fall_ps
+     - dcell_tap_fall
+     - at least 250 ps
+   * - vctrl_lock_v
+     - dcell_vctrl_lock
+     - stretch, printed only
+   * - stage_delay_ps, unloaded_delay_ps
+     - none
+     - printed only
+
+The control range rows keep 150 mV inside the regulated range of 0.6 V to the 1.85 V limiter. The load
+ratio compares the extracted cell with drivers, pairs, series resistors and code loads against the
+schematic of the unloaded stage. The unloaded stage is simulated without junction areas, as in the
+feasibility sweeps of the plan.
+
+Cells not built yet
+-------------------
+
+The rules below are part of each cell's description; the rows that will hold them are on the pending list.
+
+shifter
+  One code level shifter from VCTRL into VDD, the same cell on every code node and every end-pair node.
+  Every shifter output drives an identical buffer, and the samplers and the phase detector hang behind those
+  buffers, so the detector wiring on codes 0 and 64 loads no code node (row ``tof64_inl_total``).
+
+sampler
+  True single-phase-clock flip-flop with D = STARTSTOP, clocked by its shifter, and a set latch, on VDD.
+  RSTN low clears the flip-flop as well as the latch, so no hit comes back at the end of a reset pulse. The
+  sampler bench ends one RSTN pulse within a period of STARTSTOP falling and counts the hits that come back
+  (row ``sampler_rstn_clear``, at most 0).
+
+fld
+  False-lock detector, watchdog and marker; it also drives LOCK. The loop is in lock when the UP and DOWN
+  pulse widths differ by less than a stated width for 16 consecutive reference cycles, and LOCK falls when
+  that is lost. Every lock run compares LOCK with D (row ``tof64_lock_flag``, at most 0 runs in which LOCK
+  is high before the first 16 settled cycles or falls after them).
+
+tof64
+  The dnl bench lets STARTSTOP go low between its windows. Its figure ``ms_inl_total_lsb2`` adds the mean
+  square INL of the locked tof64 transient to the mc result (row ``tof64_inl_total``, at most 0.09 LSB2),
+  and ``startstop_skew_ps`` is the spread of each STARTSTOP edge over the 64 sampler inputs of the
+  extracted tof64 (row ``tof64_startstop_skew``, at most 5 ps at tt).
