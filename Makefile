@@ -23,6 +23,7 @@ $(BUILD)/%.gds: layout/sky130A/%.tcl layout/sky130A/common.tcl schematics/sky130
 	@test -s $@
 
 check: layout
+	bash tests/layout_cases.sh
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

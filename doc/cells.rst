@@ -34,6 +34,11 @@ All line cells run from VCTRL and carry only loads that repeat every period.
 The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the resistor lengths are in
 ``interp.spice`` and ``series.spice``. They are a first cut, which kitlock size will refine.
 
+With the kit's model at tt, a pair resistor (l = 9.75 um) is 10.66 kOhm and a series resistor (l = 4.39 um)
+is 5.33 kOhm, from an ngspice operating point of the two devices. The hand calculation from the model's sheet
+and head resistance gives 10.65 and 5.31 kOhm. The series resistor is therefore half a pair resistor
+within 0.1 %, so every code node sees the same source resistance.
+
 The tap driver is an inverter on VCTRL, so code 2k is the inverted tap k. Its NMOS is drawn longer than the
 minimum to keep the falling edge at least twice the tap spacing at ss_cold, where the NMOS is strongest.
 
