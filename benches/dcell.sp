@@ -223,21 +223,13 @@ xu10 u9n u9p u10p u10n vctrl vdd 0 bare
 xu11 u10n u10p u11p u11n vctrl vdd 0 bare
 xu12 u11n u11p u12p u12n vctrl vdd 0 bare
 
-* secant search on ln(delay) for 125, 100 and 150 ps a stage, one transient a step;
+* secant search on ln(delay) for 125 (lock), 100 and 150 ps a stage, one transient a step;
 * the delay is the mean of a rising and a falling edge from tap 0 (x2) to tap 32 (x34)
 .control
 set num_threads=1
 option klu
 compose goal values 125e-12 100e-12 150e-12
 compose found values 0 0 0
-let k = 0
-let n = 0
-let runs = 0
-let x = 1.5
-let stop = 12.5e-9
-let x0 = 0
-let d0 = 0
-let done = 0
 let stage_delay_ps = 0
 let unloaded_delay_ps = 0
 let load_ratio = 0
@@ -246,6 +238,14 @@ let tap_fall_ps = 0
 let vctrl_lock_v = 0
 let vctrl_100ps_v = 0
 let vctrl_150ps_v = 0
+let k = 0
+let runs = 0
+let x = 1.35
+let xa = 0
+let da = 0
+let have = 0
+let stop = 11e-9
+let done = 0
 while done = 0
   alterparam vc = $&x
   reset
@@ -258,17 +258,14 @@ while done = 0
   meas tran t32r when v(o34p)=$&half rise=1
   meas tran t0f when v(o2p)=$&half fall=1
   meas tran t32f when v(o34p)=$&half fall=1
-  meas tran u0r when v(u2p)=$&half rise=1
-  meas tran u8r when v(u10p)=$&half rise=1
-  meas tran u0f when v(u2p)=$&half fall=1
-  meas tran u8f when v(u10p)=$&half fall=1
   let d = (t32r - t0r + t32f - t0f) / 64
-  let n = n + 1
-  let stop = 2.5e-9 + 80 * d
-  let goalnow = goal[k]
-  if abs(d - goalnow) < 0.1e-12
+  if abs(d - goal[k]) lt 0.3e-12
     let found[k] = x
     if k = 0
+      meas tran u0r when v(u2p)=$&half rise=1
+      meas tran u8r when v(u10p)=$&half rise=1
+      meas tran u0f when v(u2p)=$&half fall=1
+      meas tran u8f when v(u10p)=$&half fall=1
       meas tran tf90 when v(t18)=$&high fall=1
       meas tran tf10 when v(t18)=$&low fall=1
       meas tran tr10 when v(t18)=$&low rise=1
@@ -280,37 +277,33 @@ while done = 0
       let tap_rise_ps = (tr90 - tr10) * 1e12
     end
     let k = k + 1
-    if k = 3
-      let done = 1
-    else
-      let n = 1
-      let x0 = x
-      let d0 = d
-      let x = x + 0.15 * (1 - 2 * (goal[k] gt d))
-    end
-  else
-    if n = 1
-      let x0 = x
-      let d0 = d
-      let x = x + 0.15 * (1 - 2 * (goalnow gt d))
-    else
-      let step = -ln(d / goalnow) * (x - x0) / ln(d / d0)
-      if abs(step) gt 0.2
-        let step = 0.2 * step / abs(step)
-      end
-      let x0 = x
-      let d0 = d
-      let x = x + step
-      if x < 0.6
-        let x = 0.6
-      end
-      if x > 1.95
-        let x = 1.95
-      end
-    end
   end
-  if n > 10
-    echo no convergence for the stage delay goal
+  if k = 3
+    let done = 1
+  else
+    let step = ln(d / goal[k]) / 2.7
+    if have = 1
+      if abs(ln(d / da)) gt 1e-6
+        let step = -ln(d / goal[k]) * (x - xa) / ln(d / da)
+      end
+    end
+    if abs(step) gt 0.2
+      let step = 0.2 * step / abs(step)
+    end
+    let xa = x
+    let da = d
+    let have = 1
+    let x = x + step
+    if x lt 0.6
+      let x = 0.6
+    end
+    if x gt 1.95
+      let x = 1.95
+    end
+    let stop = 2.3e-9 + 40 * d * exp(2.7 * abs(step))
+  end
+  if runs gt 20
+    echo no convergence for the stage delay goals
     let done = 2
   end
 end

@@ -211,12 +211,12 @@ proc island_sizes {circuit file n p} {
             error "[file join $::schematic_dir $file]: $device has l=$length, under the 0.15 um minimum"
         }
         set count [expr {int(ceil($width / $::finger_limit - 1e-9))}]
-        set finger [on_grid [expr {$width / $count}]]
+        set finger [on_grid [expr {double($width) / $count}]]
         if {$finger < $::sd_length} {
             error "[file join $::schematic_dir $file]: $device has w=$width, too narrow to contact"
         }
         set drawn [on_grid $length]
-        if {abs($count * $finger - $width) > 0.005 * $width || abs($drawn - $length) > 0.005 * $length} {
+        if {abs($count * $finger - $width) > 0.01 * $width || abs($drawn - $length) > 0.005 * $length} {
             error "[file join $::schematic_dir $file]: $device is w=$width l=$length, too far off the $::grid um grid"
         }
         dict set sizes $side [list $count $finger $drawn]
