@@ -191,7 +191,12 @@ set pfet sky130_fd_pr__pfet_01v8
 
 set finger_limit 2.0
 set sd_length 0.29
-set track_pitch 0.40
+set track_pitch 0.75
+
+# source columns are drawn wider than drains: the larger contact lowers the
+# resistance that extraction puts in series with the vctrl and vss sources, and
+# the drains keep the narrow column for low junction capacitance
+set source_length 0.63
 set track_half 0.13
 
 # diffusion keeps this far from the sides: the implants that each cell grows do not
@@ -262,18 +267,22 @@ proc line_plan {} {
     set x $::edge_margin
     set placed {}
     foreach island $islands {
-        set pitch [expr {[dict get $island length] + $::sd_length}]
         set count [lindex [dict get $island n] 0]
         if {[dict exists $island p]} {
             set count [expr {max($count, [lindex [dict get $island p] 0])}]
         }
         set columns {}
+        set halves {}
+        set edge $x
         for {set index 0} {$index <= $count} {incr index} {
-            lappend columns [on_grid [expr {$x + 0.145 + $index * $pitch}]]
+            set column_width [expr {$index % 2 ? $::sd_length : $::source_length}]
+            lappend columns [on_grid [expr {$edge + $column_width / 2.0}]]
+            lappend halves [expr {$column_width / 2.0}]
+            set edge [expr {$edge + $column_width + [dict get $island length]}]
         }
         dict set island x $x
-        dict set island right [on_grid [expr {$x + $count * $pitch + $::sd_length}]]
-        dict set island pitch $pitch
+        dict set island halves $halves
+        dict set island right [on_grid [expr {$edge - [dict get $island length]}]]
         dict set island columns $columns
         lappend placed $island
         set x [expr {[dict get $island right] + 0.27}]
@@ -306,11 +315,9 @@ proc line_cell_width {} {
 proc draw_island {island n_top p_bottom height contacts_name} {
     upvar $contacts_name contacts
     set columns [dict get $island columns]
-    set pitch [dict get $island pitch]
     set length [dict get $island length]
     set x [dict get $island x]
     set tracks [dict get [line_plan] tracks]
-    set gate [lindex $columns 0]
     set bar_bottom [expr {$n_top + 0.22}]
     set bar_top [expr {$n_top + 0.49}]
     set drain_y [lindex $tracks [dict get $island drain_track]-1]
@@ -333,29 +340,37 @@ proc draw_island {island n_top p_bottom height contacts_name} {
             set poly_bottom $bar_bottom
             set poly_top [expr {$top + 0.13}]
         }
-        rect $diffusion $x $bottom [expr {$x + $count * $pitch + $::sd_length}] $top
-        foreach column [lrange $columns 0 $count] {
-            rect $contact [expr {$column - 0.085}] [expr {$bottom + 0.06}] \
-                [expr {$column + 0.085}] [expr {$top - 0.06}]
+        set halves [dict get $island halves]
+        rect $diffusion $x $bottom [expr {[lindex $columns $count] + [lindex $halves $count]}] $top
+        foreach column [lrange $columns 0 $count] half [lrange $halves 0 $count] {
+            rect $contact [expr {$column - $half + 0.06}] [expr {$bottom + 0.06}] \
+                [expr {$column + $half - 0.06}] [expr {$top - 0.06}]
             dict lappend stripes $column [expr {$bottom - 0.02}] [expr {$top + 0.02}]
         }
-        foreach column [lrange $columns 0 $count-1] {
-            set left [on_grid [expr {$column + 0.145 + ($length - $finger_length) / 2.0}]]
+        foreach column [lrange $columns 0 $count-1] half [lrange $halves 0 $count-1] {
+            set left [on_grid [expr {$column + $half + ($length - $finger_length) / 2.0}]]
             rect poly $left $poly_bottom [expr {$left + $finger_length}] $poly_top
         }
     }
 
-    # gate bar and contact
-    set last [expr {[lindex $columns end-1] + 0.145 + $length}]
-    rect poly [expr {$gate - 0.165}] $bar_bottom $last $bar_top
-    rect polycont [expr {$gate - 0.085}] [expr {$n_top + 0.27}] \
-        [expr {$gate + 0.085}] [expr {$n_top + 0.44}]
+    # gate bar, contacted at every source column
+    set last [expr {[lindex $columns end-1] + [lindex [dict get $island halves] end-1] + $length}]
+    if {[llength $columns] % 2} {
+        set last [expr {max($last, [lindex $columns end] + 0.165)}]
+    }
+    rect poly [expr {[lindex $columns 0] - 0.165}] $bar_bottom $last $bar_top
     set gate_top [expr {$n_top + 0.54}]
     foreach track [dict get $island gate_tracks] {
         set gate_top [expr {max($gate_top, [lindex $tracks $track-1] + 0.085)}]
-        dict lappend contacts [list $track [dict get $island gate]] $gate
     }
-    rect locali [expr {$gate - 0.085}] [expr {$n_top + 0.19}] [expr {$gate + 0.085}] $gate_top
+    foreach {source drain} $columns {
+        rect polycont [expr {$source - 0.085}] [expr {$n_top + 0.27}] \
+            [expr {$source + 0.085}] [expr {$n_top + 0.44}]
+        rect locali [expr {$source - 0.085}] [expr {$n_top + 0.19}] [expr {$source + 0.085}] $gate_top
+        foreach track [dict get $island gate_tracks] {
+            dict lappend contacts [list $track [dict get $island gate]] $source
+        }
+    }
 
     # sources to the rails, drains to their track
     set index 0
@@ -364,6 +379,9 @@ proc draw_island {island n_top p_bottom height contacts_name} {
         set right [expr {$column + 0.085}]
         set spans [dict get $stripes $column]
         if {$index % 2 == 0} {
+            set half [expr {[lindex [dict get $island halves] $index] - 0.06}]
+            set left [expr {$column - $half}]
+            set right [expr {$column + $half}]
             foreach {bottom top} $spans {
                 if {$bottom < $n_top} {
                     rect locali $left 0.2 $right $top
