@@ -104,6 +104,48 @@ ratio compares the extracted cell with drivers, pairs, series resistors and code
 schematic of the unloaded stage. The unloaded stage is simulated without junction areas, as in the
 feasibility sweeps of the plan.
 
+dcell and dummy are extracted with wire resistance (``parasitics = "rc"``), the resistor cells with
+capacitance only. At ss_cold and VCTRL = 1.45 V, the first drawing ran the loaded line at 119.4 ps a stage
+with capacitance only and at 148.5 ps with resistance as well, so a capacitance-only extraction would have
+hidden a fifth of the delay.
+
+Load of the stage
+~~~~~~~~~~~~~~~~~
+
+The row ``dcell_load_ratio`` is not met; its figures are in the table of results below. Three drawings
+were tried with the stage at p 8, n 4 and cross 6.8, each measured on the bench line at ss_cold, at
+VCTRL = 1.45 V against an unloaded delay of 90.3 ps unless the row says otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Loaded delay
+     - Ratio
+   * - first drawing, fingers up to 2 um, tracks 0.4 um apart
+     - 150.6 ps
+     - 1.67
+   * - rework with 3.4 to 4 um fingers strapped on local interconnect, output tracks split over metal1
+       and metal2
+     - 125.0 ps at lock (VCTRL 1.542 V) against 74.6 ps unloaded, from the full bench
+     - 1.675
+   * - rework with eight 1 um fingers and metal1 drains
+     - 188.0 ps
+     - 2.08
+   * - first drawing with 0.63 um source columns, 0.75 um track pitch and the gate bar contacted at every
+       source column (the drawing kept)
+     - 144.0 ps
+     - 1.60
+
+Removing kinds of parasitics from the extracted netlist of the kept drawing and rerunning the line showed
+where the delay goes: signal-to-supply capacitance 14.7 ps, outp to outn coupling (1.28 fF) 7.6 ps, VCTRL
+resistance 7.6 ps, signal-net resistance 5 ps and VSS resistance 2 ps. With every wiring resistor and
+capacitor removed, the line still runs at 103.0 ps, a ratio of 1.14, from the junction areas of the drains
+and the driver loads. Lower gate resistance with more, shorter fingers made the line slower, because the
+wiring capacitance doubled. The row stays on the pending list with its figure; the next step is a drawing
+with the outputs routed apart over the supply columns and shorter signal runs, or a stage whose own gate
+load is larger against its drain area.
+
 Cells not built yet
 -------------------
 

@@ -5,8 +5,8 @@ xp1 outp inp vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xn1 outp inp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xp2 outn inn vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xn2 outn inn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xc1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.15
-xc2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.15
+xc1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
+xc2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
 .ends
 
 .subckt tapdrv in out vctrl vss
