@@ -109,6 +109,65 @@ capacitance only. At ss_cold and VCTRL = 1.45 V, the first drawing ran the loade
 with capacitance only and at 148.5 ps with resistance as well, so a capacitance-only extraction would have
 hidden a fifth of the delay.
 
+Results
+~~~~~~~
+
+From ``signoff run signoff/tof64_sky130.toml`` on 2026-12-21, on the sizes and drawing of commit f24124d
+(stage p 8, n 4, cross 4.5, all 0.15 um long), with dcell and dummy extracted with wire resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - vctrl_lock_v (V)
+     - 1.269
+     - 1.435
+     - 1.095
+     -
+   * - stage_delay_ps at lock
+     - 125.0
+     - 125.1
+     - 124.9
+     -
+   * - vctrl_100ps_v (V)
+     - 1.385
+     - 1.547
+     - 1.224
+     - at most 1.70
+   * - vctrl_150ps_v (V)
+     - 1.194
+     - 1.365
+     - 1.012
+     - at least 0.75
+   * - unloaded_delay_ps at lock
+     - 78.1
+     - 76.7
+     - 76.5
+     -
+   * - load_ratio
+     - 1.601
+     - 1.631
+     - 1.634
+     - at most 1.3, not met
+   * - tap_rise_ps
+     - 446
+     - 457
+     - 412
+     - at least 250
+   * - tap_fall_ps
+     - 531
+     - 404
+     - 679
+     - at least 250
+
+The control range holds with 153 mV to spare at ss_cold and 262 mV at ff_hot. The tap edges are slower
+than the rows need, most of all the falling edge at ff_hot (5.4 tap spacings), which raises the shifter's
+threshold sensitivity; the driver NMOS length is the lever once the shifter exists.
+
 Load of the stage
 ~~~~~~~~~~~~~~~~~
 

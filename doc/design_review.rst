@@ -38,7 +38,8 @@ First review
      - Gain of about 1.7 together with the limiter; the loaded stage held to 1.3 times the unloaded one at
        ss_cold.
      - Rows ``dcell_range_fast``, ``dcell_range_slow`` and ``dcell_load_ratio`` on sky130 at every
-       corner. The SG13G2 cells and the regulator bench are not built yet.
+       corner. The range rows are met; the load ratio is not (1.60 to 1.63 after extraction) and is on
+       the pending list. The SG13G2 cells and the regulator bench are not built yet.
    * - 3
      - Power-up with EN high can wake the detector with force-up released and a dead line, so no edge ever
        reaches the detector and VF stays at 0 V.

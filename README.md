@@ -4,9 +4,10 @@ kitlock sizes and tiles DLL-locked delay-line TDCs for time-of-flight sensor chi
 SKY130 and IHP SG13G2. Its first design is tof64: a 32-stage line of differential inverters with
 interpolation pairs, locked to a 250 MHz reference, which gives 64 codes of 62.5 ps.
 
-The sky130 line cells (dcell, dummy, interp and series) are drawn and signed off so far. What the
-specification asks for and is not built or met yet is listed in `signoff/pending`, one row each with its
-reason.
+The sky130 line cells (dcell, dummy, interp and series) are drawn so far and pass DRC, LVS and
+extraction. Their control range is met at every corner; the loaded stage is 1.6 times the unloaded one
+against 1.3, so that row is still open (`doc/cells.rst`). What the specification asks for and is not built
+or met yet is listed in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
