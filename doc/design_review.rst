@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of tof64 was read three times before any circuit was drawn, each reading hunting one kind of
-failure: ordinary operation, limits and mode changes, and the budgets. The failing cases were worked by hand
-and with small Python models, not by simulation. Every fix below is part of the architecture, and no limit
+failure: ordinary operation, limits and mode changes, and the budgets. Each failing case was worked as a hand
+calculation or a small Python model, not simulated. Every fix below is part of the architecture, and no limit
 of the specification was changed. A second review of the plan brought four more cases, listed after the
 first table.
 
