@@ -35,7 +35,7 @@ The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the 
 ``interp.spice`` and ``series.spice``. They are a first cut, which kitlock size will refine.
 
 With the kit's model at tt, a pair resistor (l = 9.75 um) is 10.66 kOhm and a series resistor (l = 4.39 um)
-is 5.33 kOhm, from an ngspice operating point of the two devices. The hand calculation from the model's sheet
+is 5.33 kOhm, from an ngspice operating point of the two devices run on 2026-12-21. The hand calculation from the model's sheet
 and head resistance gives 10.65 and 5.31 kOhm. The series resistor is therefore half a pair resistor
 within 0.1 %, so every code node sees the same source resistance.
 
@@ -107,7 +107,8 @@ feasibility sweeps of the plan.
 dcell and dummy are extracted with wire resistance (``parasitics = "rc"``), the resistor cells with
 capacitance only. At ss_cold and VCTRL = 1.45 V, the first drawing ran the loaded line at 119.4 ps a stage
 with capacitance only and at 148.5 ps with resistance as well, so a capacitance-only extraction would have
-hidden a fifth of the delay.
+hidden a fifth of the delay. Both figures come from one transient each of the bench line at that point,
+run on 2026-12-21 with the stage at p 8, n 4 and cross 6.8.
 
 Results
 ~~~~~~~
@@ -171,9 +172,11 @@ threshold sensitivity; the driver NMOS length is the lever once the shifter exis
 Load of the stage
 ~~~~~~~~~~~~~~~~~
 
-The row ``dcell_load_ratio`` is not met; its figures are in the table of results below. Three drawings
-were tried with the stage at p 8, n 4 and cross 6.8, each measured on the bench line at ss_cold, at
-VCTRL = 1.45 V against an unloaded delay of 90.3 ps unless the row says otherwise:
+The row ``dcell_load_ratio`` is not met; its figures are in the table of results above. Four drawings
+were tried with the stage at p 8, n 4 and cross 6.8. Each was measured on 2026-12-21 by one transient of
+the bench line on the extracted netlists at ss_cold and VCTRL = 1.45 V, against an unloaded delay of
+90.3 ps, unless the row says otherwise; these runs were made while the drawing was reworked, and their
+scripts are not in the repository:
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +199,8 @@ VCTRL = 1.45 V against an unloaded delay of 90.3 ps unless the row says otherwis
      - 144.0 ps
      - 1.60
 
-Removing kinds of parasitics from the extracted netlist of the kept drawing and rerunning the line showed
+Removing kinds of parasitics from the extracted netlist of the kept drawing and rerunning a 13-stage copy
+of the line at the same point (which gave the same delay as the full line on this drawing) showed
 where the delay goes: signal-to-supply capacitance 14.7 ps, outp to outn coupling (1.28 fF) 7.6 ps, VCTRL
 resistance 7.6 ps, signal-net resistance 5 ps and VSS resistance 2 ps. With every wiring resistor and
 capacitor removed, the line still runs at 103.0 ps, a ratio of 1.14, from the junction areas of the drains
