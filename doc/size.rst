@@ -1,0 +1,199 @@
+kitlock size
+============
+
+``kitlock size --kit KIT --spec specs/tof64.toml`` sizes the line of tof64 on one kit: the stage and its
+tap drivers, the interpolation and series resistors, the code-node capacitor, the pump current I_CP, the
+filter capacitor C_F, the regulator gain G and its pass device. It predicts what the extracted line will do
+at every corner of the specification and compares each kind of prediction once with a second simulation
+or a hand calculation. Everything it needs comes from ngspice runs on the kit's own models, made by the
+command itself, so that the same command serves both kits. The results go to ``build/KIT/sizing.toml``
+and a short report, ``build/KIT/sizing.txt``, which is also printed.
+
+A wrong kit name, a garbled or incomplete specification, an output path that is a file, or any failed
+ngspice run stops the command before it writes either file, and an old pair is removed first. A
+prediction that is more than 1.5 times off its second simulation or hand calculation also fails the
+command, after the report is written. The goal for every prediction is 1.3 times.
+
+Inputs
+------
+
+The kit file ``kits/KIT.toml`` holds the facts of a kit that kitlock uses: the core supply, the grid, the
+device names and minimum sizes, the model libraries and their sections relative to ``PDK_ROOT`` for each
+process and passive corner, the mismatch coefficients that the kit's model files give, the limiter and
+device rating of the line supply, and the figures carried over from the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit key
+     - Use
+   * - ``layout.delay_factor``, ``layout.charge_factor``
+     - Extracted over schematic stage delay and vctrl charge at lock. The sky130 figures (1.55 and 1.38) are
+       those of the drawn line cells in finding 29 of the design review. No SG13G2 cell is drawn yet, so
+       that kit carries the sky130 figures.
+   * - ``layout.cell_um2_per_um``
+     - Line cell area per um of gate width, from the drawn sky130 dcell (106.2 um2 for 35.8 um). On
+       SG13G2 it is scaled by the ratio of the minimum lengths.
+   * - ``layout.resistor_pitch_um``, ``layout.resistor_head_um``
+     - Area of a folded resistor, pitch times body and head length.
+   * - ``devices.ROLE.mismatch``
+     - Single-device threshold and current-factor coefficients read from the kit's model files, for the
+       hand calculation of the Pelgrom coefficients.
+
+The specification ``specs/tof64.toml`` gives the reference, the line (stages, interpolation, dummies, pair
+resistor, series ratio), the supply, the three corners, the control range, the loop, the driver rule,
+the code load, the mismatch targets, and the current and area of the parts that size does not size yet,
+taken from the budgets of the plan.
+
+Runs
+----
+
+Every ngspice run has its own folder under ``build/KIT/size/``, runs with one thread, and is one of a
+batch that ``--jobs`` workers share (the number of cores unless given). Seeds are fixed. A run fails on a
+non-zero exit, an ngspice error line, a failed measurement, a missing or extra figure, an unparsed line or
+a log longer than 200,000 lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Runs
+     - What is simulated
+   * - gm/ID tables
+     - 24
+     - Drain current of a 3 um device on a grid of VGS (10 mV steps) and VDS (25 points) up to 1.1 times
+       the supply of its domain, and its gate and drain capacitance by a 1 MHz AC run, for the core and
+       thick-oxide NMOS and PMOS at minimum and twice minimum length, at the three corners.
+   * - Pelgrom coefficients
+     - 12
+     - 200 devices with the kit's mismatch models and seed 11 at three geometries (4 um by Lmin, 1 um by
+       Lmin, 4 um by 4 Lmin) for each device type at tt; sigma(VGS) at constant current where gm/ID is
+       10 /V.
+   * - Passives
+     - 3
+     - The kit resistor at three lengths and the MIM capacitor at three sizes, at each passive corner.
+   * - Stage calibration
+     - 18
+     - Six loaded 12-cell lines (scales 2, 5 and 12 with cross ratios from 0.25 to 1.5 and tap drivers of
+       1 to 6 units), each at three vctrl at each corner. The vctrl at ss_cold and ff_hot are those
+       where the lines' charge over current matches the tt points.
+   * - Stage spread
+     - 30
+     - The same six lines, 24 cells without tap loads, five mismatch samples each (seeds 101 to 105),
+       at the schematic vctrl of the lock delay at tt, timed on both edges.
+   * - Checks
+     - 6
+     - The chosen size as a loaded line at tt at its predicted lock vctrl and 20 mV either side, and five
+       mismatch samples (seeds 1 to 5) of its 24-cell line.
+
+Stage model
+-----------
+
+The loaded line is the line of the dcell bench on a smaller scale: cells of the stage with a tap driver on
+each output, an interpolation pair between adjacent taps, a series resistor ahead of every even code,
+and on every code node the code load of the specification, a minimum inverter on vctrl driving a second
+one beside a MIM capacitor of ``code_load.mim_ff``. Stage widths are multiples of a unit stage (NMOS
+0.5 um, PMOS 1 um, minimum length), with the cross-coupled NMOS a fraction of the stage NMOS. The tap
+driver is a multiple of a unit driver (NMOS 0.42 um at twice the minimum length, PMOS 0.84 um at
+minimum length).
+
+The model takes device figures from the gm/ID tables: the capacitance C of an output node (gates of the
+next stage, the cross-coupled device and the driver, and the drains on the node), and the effective
+current of each device, the mean of the currents at full gate and half drain voltage and at half gate
+and full drain voltage. The stage delay is
+
+  t = (C V / 2) (a1 / Ip + a2 / In + a3 Ix / Ip^2)
+
+with Ip, In and Ix the effective currents of pull-up, pull-down and cross-coupled device at vctrl V. The
+third term is the fight of the cross-coupled device against the pull-up. The 10 to 90 % tap edges are a
+driver term (tap node capacitance times V over the driver current) and a term in the stage delay,
+because the pairs tie each tap to neighbours that switch a stage later. The charge a cell draws from vctrl
+in a period is a sum of the switched node charges, the crossover charge of the cross-coupled device and of
+the pull-up, and the tap and code node charges. The coefficients are fitted by least squares on the
+relative error over the 54 calibration points.
+
+The extracted delay is the model's delay times ``layout.delay_factor``, and the extracted charge its
+charge times ``layout.charge_factor``.
+
+Stage spread
+------------
+
+The relative current spread of each device at its switching bias is gm/I times sigma(VGS), where
+sigma(VGS) comes from the kit's mismatch parameters at the device's own width and length (with the
+geometry factor that the sky130 NMOS model applies to its threshold) and is scaled by the ratio that the
+Pelgrom sample found against the same parameters. The relative spread of one edge through a stage is the
+root of a weighted sum of the pull-up, pull-down and cross device variances. The three weights are
+fitted, none below zero, to the sampled stage delays of the six spread lines. A line's sampled spread is
+that of its worse edge, because the code crossings follow one edge of the reference and which one
+depends on the polarity of the level shifter, which is not drawn yet. The stage spread in ps is
+that relative spread times the stage delay at lock (T / 32), because the wiring capacitance of the layout
+scales the delay without adding a random part.
+
+Search and choice
+-----------------
+
+Every combination of nine scales (2 to 12), nine cross ratios (0.25 to 1.5) and the strongest tap
+driver that keeps both tap edges at every corner at least ``driver.transition_over_spacing`` tap spacings
+with the ``driver.margin`` is evaluated. For each the model finds by bisection the vctrl of the lock delay
+(T / 32) and of 20 % either side at every corner, the line gain K_DL (32 stages, secant over 20 mV), the
+tap edges, the line current, the supply current with the planned parts (their core part scaled with VDD),
+the stage spread at tt and from it the pooled sigma(INL), sigma(DNL) and the expected worst of 40 samples.
+
+The control range rows take the fast end (100 ps) at or below the limiter less the margin, and the slow
+end (150 ps) at or above the regulated bottom plus the margin, at every corner. Among the sizes that meet
+them and the edge rule, and whose pooled sigma(INL) meets its 0.25 LSB target, size takes the least
+supply current at the worst corner, preferring sizes within the current limit and then sizes whose
+expected worst sample meets the 0.3 LSB stretch row. Where no size meets the range rows, it takes the
+least shortfall, within the current limit and the target first. The report prints the front of sizes that
+no other beats in both current and pooled sigma(INL), and ``sizing.toml`` lists every size searched.
+
+Mismatch figures
+~~~~~~~~~~~~~~~~
+
+The code times of a locked line are linear in the stage errors and the code errors. The stage errors form
+a random walk tied down at both ends by the lock, each odd code is the mean of its two taps, every code adds
+its own error (``mismatch.per_code_sigma_ps``, the plan's budget for tap driver, resistors and level
+shifter), and the tap times are set to D = T + 6 ps, the design target of the static phase error, so its
+ramp is in every INL (findings 10 and 11). The expected mean square INL over the 64 codes is summed exactly
+from these terms (the master's thesis, equations 2.22 and 2.23, with the half-LSB offsets taken out), and
+sigma(DNL) likewise (equation 2.19, with W_63 across the period boundary). The expected worst of 40
+samples is the mean over 400 drawn sets of 40 lines (seed 7) of each set's largest sigma(INL). The mean of m
+runs divides sigma(INL) by the root of m (the master's thesis, equation 6.1), and the sampler aperture is
+added by root sum of squares.
+
+Loop and regulator
+~~~~~~~~~~~~~~~~~~
+
+G is the geometric mean of the bounds that map the whole range of every corner into vf from
+``loop.vf_bottom_v`` to VDD less ``loop.vf_headroom_v`` at that corner, rounded to 0.05. I_CP is a multiple
+of IBIAS (1 to 8) and C_F a multiple of 0.25 pF (0.5 to 10 pF), the pair that keeps tau = C_F T /
+(K_DL G I_CP) (the master's thesis, equation 2.14, with G) nearest the geometric centre of its band at the
+worst corner. The lock time from the dead line is the force-up ramp of vf to its lock value at I_CP / C_F,
+settling over ln(T / 0.25 LSB) time constants, and the 16 counted cycles. The thick-oxide pass device
+carries twice the largest line current with its gate 0.5 V above ground and its drain at the fast end of
+the range, at the lowest VDDH.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prediction
+     - Compared with
+   * - stage delay
+     - the loaded 12-cell schematic line of the chosen size at tt, at the vctrl where the model puts the
+       lock delay
+   * - K_DL
+     - the secant of that line over 40 mV, times the layout factor
+   * - tap rise and fall
+     - the same line
+   * - charge a cell and period
+     - the integral of its vctrl current over the transient
+   * - stage spread
+     - the worse edge of 95 stage delays on each edge of five mismatch samples of the chosen size
+       (seeds 1 to 5)
+   * - tau
+     - the hand calculation C_F T / (K_DL G I_CP) with the simulated K_DL
+   * - Pelgrom coefficient of each device
+     - sigma(VGS) from the kit's own mismatch parameters at the same geometry and gm/ID

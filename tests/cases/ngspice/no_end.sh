@@ -1,0 +1,3 @@
+#!/bin/sh
+echo kitlock-begin
+echo "x = 1.000000e+00"

@@ -4,8 +4,9 @@ kitlock sizes and tiles DLL-locked delay-line TDCs for time-of-flight sensor chi
 SKY130 and IHP SG13G2. Its first design is tof64: a 32-stage line of differential inverters with
 interpolation pairs, locked to a 250 MHz reference, which gives 64 codes of 62.5 ps.
 
-The sky130 line cells (dcell, dummy, interp and series) are drawn so far and pass DRC, LVS and
-extraction. Their control range is met at every corner; the loaded stage is 1.6 times the unloaded one
+kitlock, the project's Rust program, sizes the line on both kits from `specs/tof64.toml` (`kitlock size`,
+described in `doc/size.rst`). The sky130 line cells (dcell, dummy, interp and series) are drawn so far and
+pass DRC, LVS and extraction. Their control range is met at every corner; the loaded stage is 1.6 times the unloaded one
 against 1.3, so that row is still open (`doc/cells.rst`). What the specification asks for and is not built
 or met yet is listed in `signoff/pending`, one row each with its reason.
 
@@ -13,19 +14,27 @@ or met yet is listed in `signoff/pending`, one row each with its reason.
 
 | Command | Does |
 |---|---|
-| `make` | draws the leaf layouts into `build/sky130A/` |
-| `make check` | draws the layouts if needed and runs `signoff run signoff/tof64_sky130.toml` whole |
+| `make` | draws the leaf layouts into `build/sky130A/`, builds kitlock and runs `kitlock size` on both kits into `build/KIT/sizing.toml` and `sizing.txt` |
+| `make check` | draws the layouts if needed, runs `cargo test`, the layout cases and `signoff run signoff/tof64_sky130.toml` whole |
 
-Both start from a fresh machine of the project's kind. `make check` fails when sign-off ends in SIGNOFF FAIL
-or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, calls `make` and `make check`, and
-prints the pending list, the number of cores and the wall time of each step.
+Both start from a fresh machine of the project's kind. `make check` fails when a test fails or sign-off ends
+in SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, calls `make` and
+`make check`, and prints the pending list, the number of cores and the wall time of each step.
+
+kitlock's own commands:
+
+| Command | Does |
+|---|---|
+| `kitlock size --kit sky130A\|ihp-sg13g2 --spec specs/tof64.toml [--out DIR] [--jobs N]` | sizes the line, its drivers, resistors, pump, filter and regulator gain, with predictions checked against ngspice |
+| `kitlock time --count N --lsb-ps X` or `--period-ns T --stages S [--interpolation I]` | converts a thermometer count into time |
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
+| Rust (cargo) | kitlock, built with `cargo build --release --locked` from the crates in `Cargo.lock` |
 | Magic | drawing the leaf cells (`layout/sky130A/*.tcl`), extraction |
-| ngspice | the benches in `benches/` |
+| ngspice | the benches in `benches/` and every simulation of `kitlock size` |
 | netgen, KLayout | LVS and DRC, run by signoff |
 | signoff | the project's sign-off command |
 
@@ -38,8 +47,12 @@ list. The process kits come from `PDK_ROOT`.
 
 | Path | Contents |
 |---|---|
+| `src/` | kitlock |
+| `kits/` | kit facts for kitlock: devices, model libraries under `PDK_ROOT`, corner sections |
+| `specs/tof64.toml` | the specification that kitlock reads |
 | `schematics/sky130A/` | leaf schematics; every device size is here |
 | `layout/sky130A/` | Magic Tcl scripts that read the sizes from the schematics |
 | `benches/` | ngspice decks with their control scripts |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | cell descriptions and the design review |
+| `tests/` | kitlock's integration tests and their cases, and the layout cases |
+| `doc/` | cell descriptions, kitlock size and the design review |
