@@ -32,7 +32,9 @@ All line cells run from VCTRL and carry only loads that repeat every period.
      - One res_high_po resistor of half a pair resistor, with the same width and orientation.
 
 The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the resistor lengths are in
-``interp.spice`` and ``series.spice``. They are a first cut, which kitlock size will refine.
+``interp.spice`` and ``series.spice``. They predate kitlock size, whose choice for each kit is given in
+``doc/size.rst``. The cells are redrawn to it once the line bench has settled the code load and the series
+resistor.
 
 With the kit's model at tt, a pair resistor (l = 9.75 um) is 10.66 kOhm and a series resistor (l = 4.39 um)
 is 5.33 kOhm, from an ngspice operating point of the two devices run on 2026-12-21. The hand calculation from the model's sheet

@@ -197,3 +197,132 @@ Checks
      - the hand calculation C_F T / (K_DL G I_CP) with the simulated K_DL
    * - Pelgrom coefficient of each device
      - sigma(VGS) from the kit's own mismatch parameters at the same geometry and gm/ID
+
+Outputs
+-------
+
+``sizing.toml`` holds the chosen stage, driver, resistors, code load and loop, the figures of every corner,
+the mismatch figures, the area, each check with its factor, and every size searched. ``sizing.txt`` is the
+report: device figures at tt, the Pelgrom coefficients, the fit of the stage model and spread, the front,
+the choice and its reason, the corners, the loop, the mismatch figures, the budgets and the checks.
+
+Results
+-------
+
+From the ``make`` step of ``.ci/run`` on a clean clone of commit b0b1977, 2026-12-21, on 8 cores (239 s
+wall for both kits and the leaf layouts). Delays and control voltages are those of the extracted line that
+the layout factor predicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sky130A
+     - ihp-sg13g2
+   * - stage p / n / cross (um)
+     - 2 / 1 / 0.75, l 0.15
+     - 2 / 1 / 1.1, l 0.13
+   * - tap driver p / n (um)
+     - 1.26 / 0.63 at l 0.3
+     - 0.84 / 0.42 at l 0.26
+   * - pair and series resistor
+     - res_high_po_0p35, 9.085 and 4.055 um (10 and 5 kOhm)
+     - rppd 0.5 um wide, 19.415 and 9.57 um (10 and 5 kOhm)
+   * - code node capacitor
+     - 2.235 um square (10 fF)
+     - 2.58 um square (10 fF)
+   * - vctrl at lock, tt / ss_cold / ff_hot (V)
+     - 1.318 / 1.474 / 1.156
+     - 0.941 / 1.038 / 0.807
+   * - 100 ps at ss_cold, 150 ps at ff_hot (V)
+     - 1.598 (at most 1.70), 1.073 (at least 0.75)
+     - 1.127 (at most 1.13), 0.748 (at least 0.75, not met)
+   * - least tap edge (ps)
+     - 331 (at least 250)
+     - 366
+   * - K_DL, tt / ss_cold / ff_hot (ns/V)
+     - 8.07 / 8.34 / 7.88
+     - 11.42 / 11.18 / 11.32
+   * - G, I_CP, C_F
+     - 2.15, 20 uA, 4.25 pF
+     - 2.05, 30 uA, 8.5 pF
+   * - tau, tt / ss_cold / ff_hot (ns)
+     - 49.0 / 47.4 / 50.2
+     - 48.4 / 49.4 / 48.8
+   * - lock time from the dead line, worst (ns)
+     - 473
+     - 482
+   * - pass device
+     - pfet_g5v0d10v5, 27 um
+     - sg13_hv_pmos, 15 um
+   * - stage spread at tt (ps)
+     - 5.85
+     - 5.79
+   * - pooled sigma(INL) (LSB)
+     - 0.239 (0.3, target 0.25)
+     - 0.237
+   * - expected worst of 40 (LSB)
+     - 0.476 (stretch 0.3, not met)
+     - 0.472 (not met)
+   * - sigma(DNL) (LSB)
+     - 0.102
+     - 0.102
+   * - sigma(INL) of the mean of 4 runs, with the aperture (LSB)
+     - 0.124
+     - 0.123
+   * - supply current, worst corner (mA)
+     - 1.601 at ss_cold (2.0)
+     - 1.544 at ss_cold
+   * - area (um2)
+     - 32,790 (50,000)
+     - 38,819
+
+On sky130 every size that keeps the expected worst sample at 0.3 LSB needs more than 2 mA at ss_cold (the
+least is 2.181 mA), so size keeps the current and leaves the stretch row unmet. The front runs from
+0.371 LSB at 1.502 mA to 0.235 LSB at 3.961 mA. On SG13G2 no size of the search meets both ends of the
+control range with the sky130 layout factor: the best misses the slow end at ff_hot by 2 mV, which is the
+narrow window of finding 27 of the design review. The area is dominated by the planned parts (18,000 um2)
+and the routing allowance; the current by the line (0.92 and 0.86 mA at ss_cold) and the planned core
+parts (0.75 mA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (prediction over second simulation or hand calculation)
+     - sky130A
+     - ihp-sg13g2
+   * - stage delay
+     - 0.973
+     - 0.960
+   * - K_DL
+     - 0.947
+     - 0.998
+   * - tap rise, tap fall
+     - 0.973, 0.962
+     - 0.990, 0.990
+   * - charge a cell and period
+     - 0.988
+     - 0.995
+   * - stage spread
+     - 0.860
+     - 1.006
+   * - tau
+     - 1.056
+     - 1.002
+   * - sigma(VGS), core NMOS, core PMOS, thick NMOS, thick PMOS
+     - 1.065, 0.924, 1.097, 0.947
+     - 0.944, 1.149, 1.121, 1.140
+
+Every factor lies within the goal of 1.3. The stage model fits its 54 calibration points within 0.906 to
+1.087 (sky130) and 0.933 to 1.055 (SG13G2) in delay, and the spread fits its six lines within 0.79 to 1.10
+and 0.83 to 1.10. The tap edge part of the model is the loosest (0.745 to 1.266 over the calibration
+points), although the chosen sizes land within 4 %.
+
+Limits of the method
+--------------------
+
+The layout factors come from one drawn sky130 cell and are carried over to every size and to SG13G2,
+where nothing is drawn yet. The per-code error is the plan's 4 ps budget, not a simulation of the drivers,
+resistors and level shifter, and the code load is the working point of finding 25 until the line bench
+settles it. The current and area of the parts that are not sized here are the plan's budgets. The loop
+figures assume a first-order loop with an ideal pump and regulator.

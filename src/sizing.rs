@@ -1287,13 +1287,10 @@ fn compare(
         .context("tt tau")?
         .1;
     let period_ns = spec.period_ps() * 1e-3;
-    let hand_tau = tau_ns(
-        loop_sizes.cf_pf,
-        period_ns,
-        simulated_k_dl,
-        loop_sizes.gain,
-        loop_sizes.icp_ua,
-    );
+    // the hand calculation in SI units, apart from tau_ns, so that a unit slip in either shows
+    let hand_tau = loop_sizes.cf_pf * 1e-12 * (period_ns * 1e-9)
+        / (simulated_k_dl * 1e-9 * loop_sizes.gain * loop_sizes.icp_ua * 1e-6)
+        * 1e9;
 
     let at = format!("{} at vctrl {lock:.3} V", tt.name);
     let mut comparisons = vec![

@@ -260,13 +260,16 @@ pub fn timing_deck(
             names.push(format!("{name}_{index}"));
         }
     }
-    writeln!(
-        deck,
-        "echo kitlock-begin\nprint {}\necho kitlock-end\n.endc\n.end",
+    deck.push_str(&closing(&names));
+    Ok(deck)
+}
+
+/// The end of a deck's control script: the figures between the markers the runner reads.
+fn closing(names: &[String]) -> String {
+    format!(
+        "echo kitlock-begin\nprint {}\necho kitlock-end\n.endc\n.end\n",
         names.join(" ")
     )
-    .unwrap();
-    Ok(deck)
 }
 
 /// Timing figures of a timing deck's run, one a vctrl.
@@ -345,12 +348,7 @@ pub fn mismatch_deck(
             names.push(format!("{edge}_{cell}"));
         }
     }
-    writeln!(
-        deck,
-        "echo kitlock-begin\nprint {}\necho kitlock-end\n.endc\n.end",
-        names.join(" ")
-    )
-    .unwrap();
+    deck.push_str(&closing(&names));
     Ok(deck)
 }
 
