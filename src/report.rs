@@ -244,9 +244,7 @@ pub fn text(sizing: &Sizing) -> Result<String> {
         .filter(|table| table.corner == "tt")
     {
         let top = *table.vgs.last().unwrap_or(&0.0);
-        let supply = if table.role == crate::kit::Role::NmosThick
-            || table.role == crate::kit::Role::PmosThick
-        {
+        let supply = if crate::gmid::is_thick(table.role) {
             spec.supply.vddh_v
         } else {
             kit.vdd_v

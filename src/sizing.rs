@@ -502,7 +502,7 @@ fn calibrate(
             .collect();
         let proxy_tt: Vec<f64> = reference
             .iter()
-            .map(|&vctrl| proxy(kit, tables, tt_name, &sizes, loads, vctrl))
+            .map(|&vctrl| proxy(tables, tt_name, &sizes, loads, vctrl))
             .collect::<Result<_>>()?;
         for corner in corners {
             let vctrls: Vec<f64> = if &corner.name == tt_name {
@@ -531,7 +531,7 @@ fn calibrate(
     let mut points = Vec::new();
     for ((sizes, corner, vctrls), outcome) in plans.iter().zip(&outcomes) {
         for timing in stage::read_timing(outcome, vctrls)? {
-            let terms = Terms::at(kit, tables, corner, sizes, loads, timing.vctrl_v)?;
+            let terms = Terms::at(tables, corner, sizes, loads, timing.vctrl_v)?;
             points.push(Point { terms, timing });
         }
     }
@@ -540,15 +540,8 @@ fn calibrate(
 
 /// Node charge over the sum of the two switching currents, which follows the stage delay over
 /// corners well enough to place the calibration points.
-fn proxy(
-    kit: &Kit,
-    tables: &Tables,
-    corner: &str,
-    sizes: &Sizes,
-    loads: &Loads,
-    vctrl: f64,
-) -> Result<f64> {
-    let terms = Terms::at(kit, tables, corner, sizes, loads, vctrl)?;
+fn proxy(tables: &Tables, corner: &str, sizes: &Sizes, loads: &Loads, vctrl: f64) -> Result<f64> {
+    let terms = Terms::at(tables, corner, sizes, loads, vctrl)?;
     Ok(terms.node_f * vctrl / (terms.pull_up_a + terms.pull_down_a))
 }
 
@@ -563,7 +556,7 @@ fn matching_vctrl(
     let low = 0.3 * kit.vdd_v;
     let high = kit.regulator.rating_v;
     bisect(low, high, |vctrl| {
-        Ok(proxy(kit, tables, corner, sizes, loads, vctrl)? - target)
+        Ok(proxy(tables, corner, sizes, loads, vctrl)? - target)
     })?
     .with_context(|| format!("no vctrl at {corner} matches the calibration point"))
 }
@@ -596,7 +589,7 @@ fn extracted_delay(
     loads: &Loads,
     vctrl: f64,
 ) -> Result<f64> {
-    let terms = Terms::at(kit, tables, corner, sizes, loads, vctrl)?;
+    let terms = Terms::at(tables, corner, sizes, loads, vctrl)?;
     Ok(model.delay_ps(&terms, vctrl) * kit.layout.delay_factor)
 }
 
@@ -665,7 +658,7 @@ fn device_spread(
     corner: &str,
     vctrl: f64,
 ) -> Result<[f64; 3]> {
-    let terms = Terms::at(kit, tables, corner, sizes, loads, vctrl)?;
+    let terms = Terms::at(tables, corner, sizes, loads, vctrl)?;
     Ok([
         current_sigma(kit, pelgrom, Role::Pmos, sizes.wp, sizes.l, terms.gm_id_up)?,
         current_sigma(
@@ -699,7 +692,7 @@ fn schematic_lock(
 ) -> Result<f64> {
     let schematic_ps = spec.period_ps() / spec.line.stages as f64 / kit.layout.delay_factor;
     let vctrl = bisect(0.3 * kit.vdd_v, kit.regulator.rating_v, |vctrl| {
-        let terms = Terms::at(kit, tables, &tt.name, sizes, loads, vctrl)?;
+        let terms = Terms::at(tables, &tt.name, sizes, loads, vctrl)?;
         Ok(model.delay_ps(&terms, vctrl) - schematic_ps)
     })?
     .with_context(|| {
@@ -828,7 +821,7 @@ fn evaluate(
             loads,
             stage_ps * (1.0 + span),
         )?;
-        let terms = Terms::at(kit, tables, &corner.name, &sizes, loads, lock)?;
+        let terms = Terms::at(tables, &corner.name, &sizes, loads, lock)?;
         let (rise, fall) = model.edges_ps(&terms, lock);
         let above = extracted_delay(
             kit,
@@ -1271,7 +1264,7 @@ fn compare(
     let (sampled, delays) = sampled_spread(&outcomes[1..])?;
     let sampled_sigma = sampled * stage_ps;
 
-    let terms = Terms::at(kit, tables, &tt.name, sizes, loads, lock)?;
+    let terms = Terms::at(tables, &tt.name, sizes, loads, lock)?;
     let predicted_delay = model.delay_ps(&terms, lock);
     let (rise, fall) = model.edges_ps(&terms, lock);
     let predicted_charge = model.charge_fc(&terms, lock, predicted_delay);

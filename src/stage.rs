@@ -425,14 +425,12 @@ pub struct Terms {
 
 impl Terms {
     pub fn at(
-        kit: &Kit,
         tables: &Tables,
         corner: &str,
         sizes: &Sizes,
         loads: &Loads,
         vctrl: f64,
     ) -> Result<Terms> {
-        let l_min = kit.devices.nmos.l_min_um;
         let devices = Devices {
             n: tables.get(Role::Nmos, corner, sizes.l)?,
             p: tables.get(Role::Pmos, corner, sizes.l)?,
@@ -446,7 +444,7 @@ impl Terms {
             + average_drain(p) * sizes.wp
             + average_drain(n) * (sizes.wn + sizes.wc)
             + gate_p * sizes.driver_wp
-            + gate_n * sizes.driver_wn * sizes.driver_ln / l_min;
+            + average_gate(devices.driver_n) * sizes.driver_wn;
         let code_f = loads.mim_ff * 1e-15 + (gate_n + gate_p) * loads.shifter_w_um;
         let tap_f = average_drain(p) * sizes.driver_wp
             + average_drain(devices.driver_n) * sizes.driver_wn
