@@ -209,9 +209,8 @@ the choice and its reason, the corners, the loop, the mismatch figures, the budg
 Results
 -------
 
-From the ``make`` step of ``.ci/run`` on a clean clone of commit b0b1977, 2026-12-21, on 8 cores (239 s
-wall for both kits and the leaf layouts). Delays and control voltages are those of the extracted line that
-the layout factor predicts.
+From ``kitlock size`` on each kit (``--jobs 8``) in a clean clone of commit d4e0376, 2026-12-22, on 8
+cores. Delays and control voltages are those of the extracted line that the layout factor predicts.
 
 .. list-table::
    :header-rows: 1
@@ -232,37 +231,37 @@ the layout factor predicts.
      - 2.235 um square (10 fF)
      - 2.58 um square (10 fF)
    * - vctrl at lock, tt / ss_cold / ff_hot (V)
-     - 1.318 / 1.474 / 1.156
-     - 0.941 / 1.038 / 0.807
+     - 1.313 / 1.470 / 1.151
+     - 0.943 / 1.041 / 0.809
    * - 100 ps at ss_cold, 150 ps at ff_hot (V)
-     - 1.598 (at most 1.70), 1.073 (at least 0.75)
-     - 1.127 (at most 1.13), 0.748 (at least 0.75, not met)
+     - 1.592 (at most 1.70), 1.070 (at least 0.75)
+     - 1.1301 (at most 1.13), 0.7494 (at least 0.75), neither met
    * - least tap edge (ps)
-     - 331 (at least 250)
-     - 366
+     - 332 (at least 250)
+     - 364
    * - K_DL, tt / ss_cold / ff_hot (ns/V)
-     - 8.07 / 8.34 / 7.88
-     - 11.42 / 11.18 / 11.32
+     - 8.16 / 8.43 / 7.99
+     - 11.34 / 11.11 / 11.26
    * - G, I_CP, C_F
-     - 2.15, 20 uA, 4.25 pF
+     - 2.15, 30 uA, 6.5 pF
      - 2.05, 30 uA, 8.5 pF
    * - tau, tt / ss_cold / ff_hot (ns)
-     - 49.0 / 47.4 / 50.2
-     - 48.4 / 49.4 / 48.8
+     - 49.4 / 47.8 / 50.5
+     - 48.7 / 49.8 / 49.1
    * - lock time from the dead line, worst (ns)
-     - 473
-     - 482
+     - 477
+     - 484
    * - pass device
      - pfet_g5v0d10v5, 27 um
      - sg13_hv_pmos, 15 um
    * - stage spread at tt (ps)
-     - 5.85
-     - 5.79
+     - 5.88
+     - 5.78
    * - pooled sigma(INL) (LSB)
-     - 0.239 (0.3, target 0.25)
+     - 0.240 (0.3, target 0.25)
      - 0.237
    * - expected worst of 40 (LSB)
-     - 0.476 (stretch 0.3, not met)
+     - 0.478 (stretch 0.3, not met)
      - 0.472 (not met)
    * - sigma(DNL) (LSB)
      - 0.102
@@ -271,19 +270,19 @@ the layout factor predicts.
      - 0.124
      - 0.123
    * - supply current, worst corner (mA)
-     - 1.601 at ss_cold (2.0)
-     - 1.544 at ss_cold
+     - 1.597 at ss_cold (2.0)
+     - 1.552 at ss_cold
    * - area (um2)
-     - 32,790 (50,000)
+     - 34,365 (50,000)
      - 38,819
 
 On sky130 every size that keeps the expected worst sample at 0.3 LSB needs more than 2 mA at ss_cold (the
-least is 2.181 mA), so size keeps the current and leaves the stretch row unmet. The front runs from
-0.371 LSB at 1.502 mA to 0.235 LSB at 3.961 mA. On SG13G2 no size of the search meets both ends of the
-control range with the sky130 layout factor: the best misses the slow end at ff_hot by 2 mV, which is the
-narrow window of finding 27 of the design review. The area is dominated by the planned parts (18,000 um2)
-and the routing allowance; the current by the line (0.92 and 0.86 mA at ss_cold) and the planned core
-parts (0.75 mA).
+least is 2.153 mA), so size keeps the current and leaves the stretch row unmet. The sizes that meet the
+rules run from 0.375 LSB at 1.496 mA to 0.124 LSB at 4.042 mA. On SG13G2 no size of the search meets both
+ends of the control range with the sky130 layout factor: the chosen one misses both by less than 1 mV,
+which is the narrow window of finding 27 of the design review. The area is dominated by the planned parts
+(18,000 um2) and the routing allowance, the current by the line (0.92 and 0.87 mA at ss_cold) and the
+planned core parts (0.75 mA).
 
 .. list-table::
    :header-rows: 1
@@ -292,30 +291,30 @@ parts (0.75 mA).
      - sky130A
      - ihp-sg13g2
    * - stage delay
-     - 0.973
-     - 0.960
+     - 0.964
+     - 0.966
    * - K_DL
-     - 0.947
-     - 0.998
+     - 0.942
+     - 1.008
    * - tap rise, tap fall
-     - 0.973, 0.962
-     - 0.990, 0.990
+     - 0.973, 0.963
+     - 0.991, 0.989
    * - charge a cell and period
-     - 0.988
-     - 0.995
+     - 0.986
+     - 1.001
    * - stage spread
-     - 0.860
-     - 1.006
+     - 0.854
+     - 1.010
    * - tau
-     - 1.056
-     - 1.002
+     - 1.062
+     - 0.992
    * - sigma(VGS), core NMOS, core PMOS, thick NMOS, thick PMOS
      - 1.065, 0.924, 1.097, 0.947
      - 0.944, 1.149, 1.121, 1.140
 
-Every factor lies within the goal of 1.3. The stage model fits its 54 calibration points within 0.906 to
-1.087 (sky130) and 0.933 to 1.055 (SG13G2) in delay, and the spread fits its six lines within 0.79 to 1.10
-and 0.83 to 1.10. The tap edge part of the model is the loosest (0.745 to 1.266 over the calibration
+Every factor lies within the goal of 1.3. The stage model fits its 54 calibration points within 0.888 to
+1.103 (sky130) and 0.926 to 1.070 (SG13G2) in delay, and the spread fits its six lines within 0.78 to 1.10
+and 0.83 to 1.10. The tap edge part of the model is the loosest (0.742 to 1.286 over the calibration
 points), although the chosen sizes land within 4 %.
 
 Limits of the method
