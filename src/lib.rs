@@ -3,6 +3,7 @@ use std::path::PathBuf;
 pub mod codetime;
 pub mod kit;
 pub mod ngspice;
+pub mod runtimes;
 pub mod spec;
 
 // sizing

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
-use kitlock::{codetime, sizing, SizeArgs};
+use kitlock::{codetime, runtimes, sizing, SizeArgs};
 
 #[derive(Parser)]
 #[command(
@@ -51,6 +51,11 @@ enum Command {
         /// codes a stage, with a locked line
         #[arg(long, default_value_t = 1, requires = "period_ns")]
         interpolation: u64,
+    },
+    /// print the wall time and core-minutes of every bench and corner of a sign-off run
+    Runtimes {
+        /// sign-off's result folder, e.g. build/signoff/tof64_sky130
+        results: PathBuf,
     },
 }
 
@@ -99,6 +104,10 @@ fn run(cli: Cli) -> Result<()> {
             let line = period_ns.zip(stages);
             let picoseconds = time(count, lsb_ps, line, interpolation)?;
             println!("{picoseconds:.3} ps ({:.6} ns)", picoseconds / 1000.0);
+            Ok(())
+        }
+        Command::Runtimes { results } => {
+            print!("{}", runtimes::report(&results)?);
             Ok(())
         }
     }
