@@ -1,7 +1,7 @@
 KIT ?= sky130A
 BUILD := build/$(KIT)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := dcell dummy interp series
+LEAVES := dcell dummy interp series shifter sampler
 LEAF_GDS := $(LEAVES:%=$(BUILD)/%.gds)
 CONFIG := signoff/tof64_sky130.toml
 SPEC := specs/tof64.toml

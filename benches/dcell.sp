@@ -1,5 +1,6 @@
-* dcell: loaded 36-cell line against vctrl, control range and tap driver transition
+* dcell: loaded 36-cell line against vctrl, control range, tap driver transition and line current
 .include $ROOT/schematics/sky130A/stage.spice
+.include $ROOT/build/sky130A/predicted.spice
 
 .param vc=1.2
 
@@ -24,10 +25,13 @@ cl1 lsp vss 5f
 cl2 lsn vss 5f
 .ends
 
+* the reference line has its own supplies, so that vctrl and vdd feed the loaded line alone
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vc}
-vinp c0p 0 pulse(0 {vc} 0.1n 60p 60p 2n 100n)
-vinn c0n 0 pulse({vc} 0 0.1n 60p 60p 2n 100n)
+vddu vddu 0 {vdd}
+vctrlu vctrlu 0 {vc}
+vinp c0p 0 pulse(0 {vc} 0.1n 60p 60p 1n 100n)
+vinn c0n 0 pulse({vc} 0 0.1n 60p 60p 1n 100n)
 
 * two pre-dummies, 32 stages, two post-dummies; the last one has no code output
 x1 c0p c0n o1p o1n t1 vctrl 0 dcell
@@ -210,24 +214,39 @@ xle33 e33 vctrl vdd 0 codeload
 xle34 e34 vctrl vdd 0 codeload
 
 * unloaded reference line
-xu1 c0p c0n u1p u1n vctrl vdd 0 bare
-xu2 u1n u1p u2p u2n vctrl vdd 0 bare
-xu3 u2n u2p u3p u3n vctrl vdd 0 bare
-xu4 u3n u3p u4p u4n vctrl vdd 0 bare
-xu5 u4n u4p u5p u5n vctrl vdd 0 bare
-xu6 u5n u5p u6p u6n vctrl vdd 0 bare
-xu7 u6n u6p u7p u7n vctrl vdd 0 bare
-xu8 u7n u7p u8p u8n vctrl vdd 0 bare
-xu9 u8n u8p u9p u9n vctrl vdd 0 bare
-xu10 u9n u9p u10p u10n vctrl vdd 0 bare
-xu11 u10n u10p u11p u11n vctrl vdd 0 bare
-xu12 u11n u11p u12p u12n vctrl vdd 0 bare
+xu1 c0p c0n u1p u1n vctrlu vddu 0 bare
+xu2 u1n u1p u2p u2n vctrlu vddu 0 bare
+xu3 u2n u2p u3p u3n vctrlu vddu 0 bare
+xu4 u3n u3p u4p u4n vctrlu vddu 0 bare
+xu5 u4n u4p u5p u5n vctrlu vddu 0 bare
+xu6 u5n u5p u6p u6n vctrlu vddu 0 bare
+xu7 u6n u6p u7p u7n vctrlu vddu 0 bare
+xu8 u7n u7p u8p u8n vctrlu vddu 0 bare
+xu9 u8n u8p u9p u9n vctrlu vddu 0 bare
+xu10 u9n u9p u10p u10n vctrlu vddu 0 bare
+xu11 u10n u10p u11p u11n vctrlu vddu 0 bare
+xu12 u11n u11p u12p u12n vctrlu vddu 0 bare
 
-* secant search on ln(delay) for 125 (lock), 100 and 150 ps a stage, one transient a step;
-* the delay is the mean of a rising and a falling edge from tap 0 (x2) to tap 32 (x34)
+* predicted control voltages of the corner that the supply names
+.csparam supply = {vdd}
+.csparam lock_tt = {predicted_vctrl_lock_tt}
+.csparam fast_tt = {predicted_vctrl_fast_tt}
+.csparam slow_tt = {predicted_vctrl_slow_tt}
+.csparam lock_ss_cold = {predicted_vctrl_lock_ss_cold}
+.csparam fast_ss_cold = {predicted_vctrl_fast_ss_cold}
+.csparam slow_ss_cold = {predicted_vctrl_slow_ss_cold}
+.csparam lock_ff_hot = {predicted_vctrl_lock_ff_hot}
+.csparam fast_ff_hot = {predicted_vctrl_fast_ff_hot}
+.csparam slow_ff_hot = {predicted_vctrl_slow_ff_hot}
+
+* searches for 125 (lock), 100 and 150 ps a stage, one transient a step. The speed 125 ps / delay is
+* taken as a parabola in vctrl through the last three points, at first the one of size's prediction, and a
+* search ends once its next step is under 1 mV or its delay within 0.3 ps of the goal. The delay is the
+* mean of a rising and a falling edge from tap 0 (x2) to tap 32 (x34).
 .control
 set num_threads=1
 option klu
+save v(o2p) v(o34p) v(t18) v(t35) v(u2p) v(u10p) i(vctrl) i(vdd)
 compose goal values 125e-12 100e-12 150e-12
 compose found values 0 0 0
 let stage_delay_ps = 0
@@ -235,75 +254,227 @@ let unloaded_delay_ps = 0
 let load_ratio = 0
 let tap_rise_ps = 0
 let tap_fall_ps = 0
+let line_current_ma = 0
+let line_current_vdd_ma = 0
 let vctrl_lock_v = 0
 let vctrl_100ps_v = 0
 let vctrl_150ps_v = 0
-let k = 0
+let tail_ctrl = 0
+let tail_vdd = 0
+let reference_hz = 250e6
 let runs = 0
-let x = 1.35
-let xa = 0
-let da = 0
-let have = 0
-let stop = 11e-9
+
+* corner by its supply
+let lock = 0
+if abs(supply - 1.8) lt 1e-3
+  let lock = lock_tt
+  let fast = fast_tt
+  let slow = slow_tt
+end
+if abs(supply - 1.62) lt 1e-3
+  let lock = lock_ss_cold
+  let fast = fast_ss_cold
+  let slow = slow_ss_cold
+end
+if abs(supply - 1.98) lt 1e-3
+  let lock = lock_ff_hot
+  let fast = fast_ff_hot
+  let slow = slow_ff_hot
+end
+
+* slope and curvature of the predicted parabola at lock
 let done = 0
+let slope = 2
+let curve = 0
+if lock = 0
+  echo Error: no predicted corner has a supply of $&supply V
+  let done = 2
+else
+  let lower = (1 - 125 / 150) / (lock - slow)
+  let upper = (125 / 100 - 1) / (fast - lock)
+  let curve = 2 * (upper - lower) / (fast - slow)
+  let slope = lower + curve * (lock - slow) / 2
+end
+
+let x = lock
+let k = 0
+let points = 0
+let x_last = 0
+let speed_last = 0
+let x_before = 0
+let speed_before = 0
+let expect = 1.2 * goal[0]
+let settle = 0
 while done = 0
-  alterparam vc = $&x
-  reset
+  * lock runs after the first run on until the line has settled, for the line current, and their
+  * pulse is long enough for tap 16 to settle before it falls
+  let width = 0.9e-9
+  let settle = 0
+  if k = 0
+    if points gt 0
+      let settle = 1
+      let width = 1.3e-9
+    end
+  end
+  let stop = 0.4e-9 + width + 36 * expect + settle * 0.8e-9
+  alter @vctrl[dc] = $&x
+  alter @vctrlu[dc] = $&x
+  alter @vinp[pulse] = [ 0 $&x 0.1n 60p 60p $&width 100n ]
+  alter @vinn[pulse] = [ $&x 0 0.1n 60p 60p $&width 100n ]
   tran 10p $&stop
   let runs = runs + 1
   let half = x / 2
   let low = 0.1 * x
   let high = 0.9 * x
-  meas tran t0r when v(o2p)=$&half rise=1
-  meas tran t32r when v(o34p)=$&half rise=1
-  meas tran t0f when v(o2p)=$&half fall=1
-  meas tran t32f when v(o34p)=$&half fall=1
-  let d = (t32r - t0r + t32f - t0f) / 64
-  if abs(d - goal[k]) lt 0.3e-12
-    let found[k] = x
-    if k = 0
-      meas tran u0r when v(u2p)=$&half rise=1
-      meas tran u8r when v(u10p)=$&half rise=1
-      meas tran u0f when v(u2p)=$&half fall=1
-      meas tran u8f when v(u10p)=$&half fall=1
-      meas tran tf90 when v(t18)=$&high fall=1
-      meas tran tf10 when v(t18)=$&low fall=1
-      meas tran tr10 when v(t18)=$&low rise=1
-      meas tran tr90 when v(t18)=$&high rise=1
-      let stage_delay_ps = d * 1e12
-      let unloaded_delay_ps = (u8r - u0r + u8f - u0f) / 16 * 1e12
-      let load_ratio = stage_delay_ps / unloaded_delay_ps
-      let tap_fall_ps = (tf10 - tf90) * 1e12
-      let tap_rise_ps = (tr90 - tr10) * 1e12
-    end
-    let k = k + 1
+  let floor = 0.02 * x
+
+  * both edges past tap 32, and tap 35 down to 2 % 0.3 ns before the stop, or the run is repeated longer
+  let through = 1
+  if vecmin(v(o34p)) gt half
+    let through = 0
   end
-  if k = 3
-    let done = 1
-  else
-    let step = ln(d / goal[k]) / 2.7
-    if have = 1
-      if abs(ln(d / da)) gt 1e-6
-        let step = -ln(d / goal[k]) * (x - xa) / ln(d / da)
+  if v(o34p)[length(v(o34p)) - 1] lt half
+    let through = 0
+  end
+  if settle = 1
+    if v(t35)[length(v(t35)) - 1] gt floor
+      let through = 0
+    else
+      meas tran settled when v(t35)=$&floor fall=1
+      if settled gt stop - 0.3e-9
+        let through = 0
       end
     end
-    if abs(step) gt 0.2
-      let step = 0.2 * step / abs(step)
-    end
-    let xa = x
-    let da = d
-    let have = 1
-    let x = x + step
-    if x lt 0.6
-      let x = 0.6
-    end
-    if x gt 1.95
-      let x = 1.95
-    end
-    let stop = 2.3e-9 + 40 * d * exp(2.7 * abs(step))
   end
-  if runs gt 20
-    echo no convergence for the stage delay goals
+  if through = 0
+    let expect = 1.3 * expect
+  else
+    meas tran t0r when v(o2p)=$&half rise=1
+    meas tran t32r when v(o34p)=$&half rise=1
+    meas tran t0f when v(o2p)=$&half fall=1
+    meas tran t32f when v(o34p)=$&half fall=1
+    let d = (t32r - t0r + t32f - t0f) / 64
+    let speed = 125e-12 / d
+
+    * curvature from three points far enough apart, slope here
+    if points gt 1
+      if abs(x - x_before) gt 10e-3
+        if abs(x - x_last) gt 0.5e-3
+          if abs(x_last - x_before) gt 0.5e-3
+            let curve = 2 * ((speed - speed_last) / (x - x_last) - (speed_last - speed_before) / (x_last - x_before)) / (x - x_before)
+          end
+        end
+      end
+    end
+    if curve lt -20
+      let curve = -20
+    end
+    if curve gt 20
+      let curve = 20
+    end
+    if points gt 0
+      if abs(x - x_last) gt 0.5e-3
+        let slope = (speed - speed_last) / (x - x_last) + curve * (x - x_last) / 2
+      else
+        let slope = slope + curve * (x - x_last)
+      end
+    end
+    if slope lt 0.5
+      let slope = 0.5
+    end
+    if slope gt 8
+      let slope = 8
+    end
+
+    let accept = 1
+    while accept = 1
+      let miss = 125e-12 / goal[k] - speed
+      let step = miss / slope
+      let root = slope * slope + 2 * curve * miss
+      if root gt 0
+        let step = 2 * miss / (slope + sqrt(root))
+      end
+      let accept = 0
+      if abs(step) lt 1e-3
+        let accept = 1
+      end
+      if abs(d - goal[k]) lt 0.3e-12
+        let accept = 1
+      end
+      if k = 0
+        if settle = 0
+          let accept = 0
+        end
+      end
+      if accept = 1
+        let found[k] = x + step
+        if k = 0
+          meas tran u0r when v(u2p)=$&half rise=1
+          meas tran u8r when v(u10p)=$&half rise=1
+          meas tran u0f when v(u2p)=$&half fall=1
+          meas tran u8f when v(u10p)=$&half fall=1
+          meas tran tf90 when v(t18)=$&high fall=1
+          meas tran tf10 when v(t18)=$&low fall=1
+          meas tran tr10 when v(t18)=$&low rise=1
+          meas tran tr90 when v(t18)=$&high rise=1
+          meas tran qctrl integ i(vctrl) from=0 to=$&stop
+          meas tran qctrl_tail integ i(vctrl) from=$&settled to=$&stop
+          meas tran qvdd integ i(vdd) from=0 to=$&stop
+          meas tran qvdd_tail integ i(vdd) from=$&settled to=$&stop
+          let stage_delay_ps = d * 1e12
+          let unloaded_delay_ps = (u8r - u0r + u8f - u0f) / 16 * 1e12
+          let load_ratio = stage_delay_ps / unloaded_delay_ps
+          let tap_fall_ps = (tf10 - tf90) * 1e12
+          let tap_rise_ps = (tr90 - tr10) * 1e12
+          let line_current_ma = -qctrl * reference_hz * 1e3
+          let line_current_vdd_ma = -qvdd * reference_hz * 1e3
+          let tail_ctrl = qctrl_tail / qctrl
+          let tail_vdd = qvdd_tail / qvdd
+        end
+        let k = k + 1
+        if k = 3
+          let done = 1
+          let accept = 0
+        end
+      end
+    end
+
+    if done = 0
+      if abs(step) gt 0.3
+        let step = 0.3 * step / abs(step)
+      end
+      let x_before = x_last
+      let speed_before = speed_last
+      let x_last = x
+      let speed_last = speed
+      let points = points + 1
+      let x = x + step
+      if x lt 0.6
+        let x = 0.6
+      end
+      if x gt 1.95
+        let x = 1.95
+      end
+      let expect = goal[k] * (1.03 + 0.25 * slope * abs(step))
+    end
+  end
+  if done = 0
+    if runs ge 14
+      echo Error: no convergence for the stage delay goals in $&runs transients
+      let done = 2
+    end
+  end
+end
+
+* after tap 35 has settled only leakage may add to the charges
+if done = 1
+  print tail_ctrl tail_vdd
+  if tail_ctrl gt 0.01
+    echo Error: the vctrl charge grows by $&tail_ctrl of itself after the line has settled
+    let done = 2
+  end
+  if tail_vdd gt 0.01
+    echo Error: the vdd charge grows by $&tail_vdd of itself after the line has settled
     let done = 2
   end
 end
@@ -313,6 +484,7 @@ if done = 1
   let vctrl_150ps_v = found[2]
   print stage_delay_ps vctrl_lock_v vctrl_100ps_v vctrl_150ps_v
   print unloaded_delay_ps load_ratio tap_rise_ps tap_fall_ps
+  print line_current_ma line_current_vdd_ma
 end
 print runs
 .endc

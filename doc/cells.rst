@@ -64,14 +64,22 @@ dcell bench
 
 ``benches/dcell.sp`` builds a line of 36 cells (two pre-dummies, 32 stages, two post-dummies, the last one
 a dummy) with 34 interpolation pairs, series resistors on taps 0 to 32 and a code load on every code node
-and end-pair node. The code load is the input side of the planned code level shifter (an inverter on VCTRL
-and the two pull-downs of a VDD pair), built from transistors. A 12-stage unloaded line of the same stage,
-each output loaded by one minimum inverter on VDD and 5 fF, runs in the same transient.
+and end-pair node. The code load is the shifter-like load written before the shifter cell existed (an
+inverter on VCTRL of 0.84 and 0.42 um and the two pull-downs of a VDD pair), built from transistors; it is
+heavier than the shifter's input and stays until the line bench settles the code load. A 12-stage unloaded
+line of the same stage, each output loaded by one minimum inverter on VDD and 5 fF, runs in the same
+transient from supplies of its own.
 
-The stage delay is the mean of a rising and a falling edge from tap 0 to tap 32, divided by 32. A secant
-search on the logarithm of the delay finds VCTRL for 125 ps (lock), 100 ps and 150 ps a stage, one
-transient for each step. At lock the bench also takes the unloaded delay and the 10 to 90 % transitions of
-the driver output of stage 16.
+The stage delay is the mean of a rising and a falling edge from tap 0 to tap 32, divided by 32. The bench
+finds VCTRL for 125 ps (lock), 100 ps and 150 ps a stage, one transient for each step. Each search fits a
+parabola in VCTRL to the speed (125 ps over the delay) through the last three points and ends when the next
+step is under 1 mV or the delay is within 0.3 ps, reporting the last point plus that step. The first
+parabola is the one that kitlock size predicts (``build/sky130A/predicted.spice``, chosen by the supply of
+the corner), and the 100 ps and 150 ps searches go on from the points of the lock search. Each transient
+stops once both edges have left the line. At lock the bench also takes the unloaded delay, the 10 to 90 %
+transitions of the driver output of stage 16, and the charge that the one rising and one falling input
+edge draw from VCTRL and from VDD, which times 250 MHz gives ``line_current_ma`` and
+``line_current_vdd_ma``.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +102,15 @@ the driver output of stage 16.
    * - tap_fall_ps
      - dcell_tap_fall
      - at least 250 ps
+   * - line_current_ma
+     - dcell_line_current
+     - at most 1.1 mA
    * - vctrl_lock_v
      - dcell_vctrl_lock
      - stretch, printed only
+   * - line_current_vdd_ma
+     - none
+     - printed only
    * - stage_delay_ps, unloaded_delay_ps
      - none
      - printed only

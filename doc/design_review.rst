@@ -167,3 +167,101 @@ the sky130 configuration and on the pending list.
      - medium
      - Measure both STARTSTOP edges at all 64 sampler inputs in the extracted tof64 run.
      - Row ``tof64_startstop_skew`` at 5 ps at tt; not built yet.
+
+Review of the landed line cells
+-------------------------------
+
+The line cells were read as landed and simulated again outside CI on their own schematics, with a 36-cell
+line, its end pairs, series resistors and the dcell bench's code load on every code node (findings 15 to
+19). The plan as changed by them was then read once more, with short schematic runs (findings 20 to 24).
+The findings keep the numbering of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With a level-shifter input as the code load, half a pair resistor no longer centres the odd codes.
+       Every midpoint crossed about 0.33 LSB late at 80 to 136 ps a stage (max DNL 0.36 LSB and mean
+       square INL 0.036 LSB2 before mismatch). A linear 4 fF load gave 0.05 LSB, so the error comes from
+       the non-linear input and its kick back into the tap drivers.
+     - high
+     - The shifter's input is one minimum inverter on VCTRL, and its latch is driven through a second
+       inverter, so nothing kicks back into the code node. The code load and the series resistor are
+       chosen on the extracted line by the worst case over the corners.
+     - SHIFTER_ALTERNATION
+   * - 16
+     - CI time was almost all the dcell bench. Sign-off's decks loaded the sky130 models without
+       ``set ngbehavior=hsa`` (17 s a reset against 4.7 s), and the netlists with wire resistance ran 3.5
+       times slower than those with capacitance only.
+     - high
+     - ``set ngbehavior=hsa`` in the configuration's ``[spice] init``. The dcell bench starts its lock
+       search from the voltage that kitlock size predicts and each later search from the last one, and
+       stops each transient once both edges have left the line. Wire resistance is extracted only on
+       dcell and dummy.
+     - DCELL_TIME
+   * - 17
+     - An interp cell is 220 um2 because its resistor row is as wide as a dcell, so 34 pairs take
+       7,500 um2 against 1,500 um2 in the area budget.
+     - medium
+     - Resistors folded or turned in the tiled line.
+     - ``line.area_um2`` of the tiled line; not built yet.
+   * - 18
+     - The stretch rows ``period_jitter`` and ``lsb_error_ss`` failed nothing, so they left the pending
+       list although nothing measured them.
+     - low
+     - The rows ``brief:sky130:stretch:period_jitter`` and ``brief:sky130:stretch:lsb_error_ss`` are on
+       the pending list until the figures are measured.
+     - ``signoff/pending``, compared with the lock by ``signoff lock``.
+   * - 19
+     - The landed stage is eight times the feasibility widths. Eight samples gave a pooled mean square INL
+       of 0.047 LSB2, of which 0.036 LSB2 is the alternation of finding 15 and only about 0.012 LSB2
+       mismatch.
+     - medium
+     - The alternation is nulled first, then the stage shrinks toward the current budget. kitlock size
+       already chose a smaller stage (p 2, n 1, cross 0.75 um), see :doc:`size`.
+     - kitlock size's pooled and worst-sample prediction. The mc bench is not built yet.
+   * - 20
+     - A series resistor that nulls the alternation at tt fails at the corners: with half a pair
+       resistor the alternation is 0.38, 0.19 and 0.45 LSB at tt, ss_cold and ff_hot, and a 9 um resistor
+       moves it to 0.00, 0.23 and 0.06 LSB.
+     - high
+     - A small, matched, near-linear load on every code node, or slower tap edges; any trim is chosen by
+       the worst case over the three corners and both crossings of the passives.
+     - Row ``line_even_odd`` of the line bench at every corner and the crossings run outside CI; not
+       built yet.
+   * - 21
+     - The line extracted with capacitance only locks about 65 mV below the real line, and the
+       alternation moves from 0.38 to 0.28 LSB over 100 mV, so part of the row depends on a bias that is
+       never run.
+     - medium
+     - The line bench runs at its own lock point and 100 mV above it, each rescaled to D = T, and
+       ``line_even_odd`` holds at both.
+     - Line bench; not built yet.
+   * - 22
+     - Extraction with capacitance only makes each net one node, so rows set by long wires cannot fail:
+       about 20 ps of STARTSTOP skew on a 400 um spine, 12.5 mV of VCTRL drop on a rail fed at one end,
+       8 ps of phase error on a 400 um route from code 64 to the detector.
+     - high
+     - line and tof64 are extracted by the project's own Magic script with resistance on VCTRL and its
+       feed points, the line VSS rail, STARTSTOP, RSTN, CLKREF and the routes from codes 0 and 64, and
+       signed off on that netlist. Own row ``line_vctrl_drop`` at 1 mV.
+     - Sign-off of the tiled line, ``line_vctrl_drop`` of the line bench and ``startstop_skew_ps`` of the
+       sample bench; none built yet.
+   * - 23
+     - The supply current row reads the dnl bench, whose definition has one STARTSTOP window every four
+       cycles, but the dnl bench of the plan ran none. Tree and samplers add about 0.1 mA at ff_hot.
+     - medium
+     - The dnl bench keeps one window every four cycles while it measures current and crossings.
+     - ``idd_ma`` of the dnl bench; not built yet.
+   * - 24
+     - If RSTN cleared only the latch, a flip-flop still holding 1 would set the latch again when RSTN
+       rises, so 32 codes could come back after a 4 ns window.
+     - medium
+     - RSTN clears the sampler's flip-flop as well as its latch (case S2).
+     - SAMPLER_RSTN

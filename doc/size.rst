@@ -205,6 +205,9 @@ Outputs
 the mismatch figures, the area, each check with its factor, and every size searched. ``sizing.txt`` is the
 report: device figures at tt, the Pelgrom coefficients, the fit of the stage model and spread, the front,
 the choice and its reason, the corners, the loop, the mismatch figures, the budgets and the checks.
+``predicted.spice`` holds the predicted VCTRL for 125 ps (lock), 100 ps and 150 ps a stage at every corner
+as SPICE parameters (``predicted_vctrl_lock_tt`` and so on), from which the dcell bench starts its searches.
+A prediction that was not reached is left out, so a deck that needs it stops on the undefined parameter.
 
 Results
 -------

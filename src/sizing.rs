@@ -269,7 +269,11 @@ pub fn run(args: &SizeArgs) -> Result<()> {
     if out.exists() && !out.is_dir() {
         bail!("the output {} is a file, not a folder", out.display());
     }
-    let written = [out.join("sizing.toml"), out.join("sizing.txt")];
+    let written = [
+        out.join("sizing.toml"),
+        out.join("sizing.txt"),
+        out.join("predicted.spice"),
+    ];
     for path in &written {
         if path.exists() {
             fs::remove_file(path)
@@ -286,10 +290,10 @@ pub fn run(args: &SizeArgs) -> Result<()> {
     let sizing = size(kit, spec, &runner)?;
     let toml = report::toml(&sizing)?;
     let text = report::text(&sizing)?;
-    fs::write(&written[0], toml)
-        .with_context(|| format!("cannot write {}", written[0].display()))?;
-    fs::write(&written[1], &text)
-        .with_context(|| format!("cannot write {}", written[1].display()))?;
+    let predicted = report::predicted(&sizing)?;
+    for (path, contents) in written.iter().zip([&toml, &text, &predicted]) {
+        fs::write(path, contents).with_context(|| format!("cannot write {}", path.display()))?;
+    }
     print!("{text}");
     let failed: Vec<String> = sizing
         .comparisons

@@ -19,7 +19,8 @@ or met yet is listed in `signoff/pending`, one row each with its reason.
 
 Both start from a fresh machine of the project's kind. `make check` fails when a test fails or sign-off ends
 in SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, calls `make` and
-`make check`, and prints the pending list, the number of cores and the wall time of each step.
+`make check`, and prints the pending list, the number of cores, the wall time of each step and the wall
+time and core-minutes of every bench and corner of the sign-off run (`kitlock runtimes`).
 
 kitlock's own commands:
 
@@ -27,6 +28,7 @@ kitlock's own commands:
 |---|---|
 | `kitlock size --kit sky130A\|ihp-sg13g2 --spec specs/tof64.toml [--out DIR] [--jobs N]` | sizes the line, its drivers, resistors, pump, filter and regulator gain, with predictions checked against ngspice |
 | `kitlock time --count N --lsb-ps X` or `--period-ns T --stages S [--interpolation I]` | converts a thermometer count into time |
+| `kitlock runtimes build/signoff/tof64_sky130` | wall time and core-minutes of every bench and corner, read from sign-off's run folders |
 
 ## Tools
 
