@@ -10,17 +10,16 @@ xn2 o2 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * schematic copy of schematics/sky130A/shifter.spice with the input pmos scaled.
 * signoff swaps the cell shifter for its extraction, so the threshold study of
-* the input pmos compares copies of this subcircuit with each other only. The
-* width is scaled by m because 0.8 * 0.42 um is under the kit's narrowest pfet.
+* the input pmos compares copies of this subcircuit with each other only.
 .subckt shifter_trial in out vctrl vdd vss scale=1
-xp1 lown in vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={scale}
-xn1 lown in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp2 lowp lown vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp1 lown in vctrl vctrl sky130_fd_pr__pfet_01v8 w={0.6 * scale} l=0.15
+xn1 lown in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.2
+xp2 lowp lown vctrl vctrl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 xn2 lowp lown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xnn highn lowp vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-xnp highp lown vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-xln highn lowp stackn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-xlp highp lown stackp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+xnn highn lowp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xnp highp lown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xln highn lowp stackn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xlp highp lown stackp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 xcn stackn highp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xcp stackp highn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xpo out highn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -81,7 +80,7 @@ xl_narrow out_narrow vdd 0 clockload
 * 20 ns on, 2 us a step, and one pulse from 0 to vctrl with 500 ps edges held
 * 1 us high and 1 us low. Each level of out is its mean over the last 100 ns but
 * 10 ns of a hold. At ss_cold and 0.75 V the vctrl-side pmos are below threshold
-* and the shifter takes about 0.4 us to switch, hence the long holds.
+* and the shifter takes up to about 0.3 us to switch, hence the long holds.
 vswing vswing 0 pwl(0 0.75 2.028u 0.75 2.029u 1.0 4.036u 1.0 4.037u 1.25
 + 6.044u 1.25 6.045u 1.5 8.052u 1.5 8.053u 1.7)
 vswing_unit swing_unit 0 pulse(0 1 23n 500p 500p 1u 2.008u 5)
