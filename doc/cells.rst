@@ -181,6 +181,34 @@ From ``signoff run signoff/tof64_sky130.toml`` on 2026-12-21, on the sizes and d
      - 679
      - at least 250
 
+The CI run of 918e224, with the searches that start from kitlock size's prediction, reproduced every
+figure of the table within 0.25 mV and 0.33 ps in five transients a corner, and measured the line current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - line_current_ma
+     - 1.468
+     - 1.685
+     - 1.316
+     - at most 1.1, not met
+   * - line_current_vdd_ma
+     - 0.364
+     - 0.180
+     - 0.473
+     -
+
+The VCTRL charge was also summed device by device, from the channel currents of every PMOS with a
+terminal on VCTRL in one transient at each lock voltage, outside CI; the sums came within 3 to 6 % of the
+source integrals. At tt the stage pull-ups take 5.07 of 6.12 pC, the tap drivers 0.75 pC and the code
+loads' inverters 0.19 pC. kitlock size predicts 0.82, 0.92 and 0.75 mA for its own choice of stage and code
+load (p 2, n 1, cross 0.75 um, see :doc:`size`), so the row waits for the stage to be redrawn to that size.
+
 The control range holds with 153 mV to spare at ss_cold and 262 mV at ff_hot. The tap edges are slower
 than the rows need, most of all the falling edge at ff_hot (5.4 tap spacings), which raises the shifter's
 threshold sensitivity; the driver NMOS length is the lever once the shifter exists.
@@ -225,21 +253,291 @@ wiring capacitance doubled. The row stays on the pending list with its figure; t
 with the outputs routed apart over the supply columns and shorter signal runs, or a stage whose own gate
 load is larger against its drain area.
 
+Code cells on sky130
+--------------------
+
+Every code node and every node of the end pairs drives one shifter, and each shifter output clocks one
+sampler. The two cells form a column under the line, the shifter on top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - shifter
+     - in out vctrl vdd vss
+     - Level shifter from VCTRL into VDD. The code node drives one inverter on VCTRL, and a second
+       inverter gives the complementary drive of the two pull-downs of a latch on VDD. Each latch side has
+       a PMOS in series, gated like that side's pull-down, which weakens the contention while the
+       pull-down switches. An inverter on VDD buffers the latch, so ``out`` rises when ``in`` rises.
+   * - sampler
+     - clk d rstn hit vdd vss
+     - True single-phase-clock flip-flop on STARTSTOP (``d``), clocked by the shifter output, and a hit
+       latch set by the flip-flop, all on VDD. RSTN low clears both.
+
+Whatever hangs on a code (sampler, phase detector, dummy sampler) loads the shifter's buffer and never the
+code node. Codes 0 and 64 feed the phase detector from their shifters, so both detector inputs see the same
+path.
+
+Every code time is taken at a shifter output, so the spread of the shifter delay lands on its code. The
+input inverter decides when the shifter switches, and its NMOS alone sets that threshold, because the code
+node crosses it on its slow part (about 2.2 mV/ps at 0.94 V at tt). That NMOS is therefore the largest gate
+that the code node carries (1.5 by 0.2 um), while its PMOS stays at 0.6 by 0.15 um, because a longer one
+cannot lift the first inverter's output at VCTRL 0.75 V at ss_cold. The pull-down driven by the second
+inverter is wider than the other (1.0 against 0.42 um), which speeds the rising output and shortens the
+part of the delay that the latch adds.
+
+The sampler inverts ``d`` ahead of its first stage, so that with STARTSTOP low the precharged node holds and
+only the clock gates switch. Its flip-flop output is high only while the clock is high after a sampled 1; the
+hit latch holds the result. RSTN low holds the precharged node high and cuts its evaluation path, so the
+flip-flop is cleared together with the latch and no hit comes back when RSTN rises. The ``d`` inverter's
+PMOS is drawn long, so that a falling STARTSTOP reaches the first stage as late as a rising one, and a window
+of set latches is as long as the STARTSTOP window.
+
+Floorplan
+~~~~~~~~~
+
+Both cells are 7.675 um wide, half the drawn dcell, so the columns of two codes fit under one dcell and the
+69 columns of a line of 36 cells take 34.5 dcell widths. The shifter is 8.07 um high and the sampler
+5.84 um, so the 69 columns take about 7,370 um2 against the 7,000 um2 that the area budget gives to the
+shifters and samplers. Rails run the whole width on metal1: VSS along the shifter's top edge, where it abuts the line's
+VSS rail, VCTRL inside the shifter, VDD along the shifter's bottom edge and the sampler's top edge, and VSS
+along the sampler's bottom edge. ``in`` is a metal2 pin on the shifter's top edge, and ``out`` a metal2 pin
+on its bottom edge at x = 3.84 um, where the sampler's ``clk`` sits on its top edge, so stacking the two
+cells connects them. ``rstn`` is a metal1 track across the sampler, joined by abutment; ``d`` and ``hit``
+are metal2 pins on the sampler's bottom edge. Both cells are extracted with capacitance only.
+
+shifter bench
+~~~~~~~~~~~~~
+
+``benches/shifter.sp`` drives the shifter from a short piece of the extracted line: five dcells and a
+dummy, three interpolation pairs and two series resistors, with a shifter on every code node. A secant
+search sets VCTRL for 125 ps a stage. The measured shifter sits on a midpoint (odd) code with supplies of
+its own and clocks a sampler, as does the shifter on the next even code. The swing is taken on one more
+shifter driven from 0 to VCTRL with 500 ps edges at VCTRL of 0.75, 1.0, 1.25, 1.5 and 1.7 V, each level held
+1 us, because at ss_cold and 0.75 V the VCTRL-side devices are below threshold and the shifter takes up to
+about 0.3 us to switch. The change of delay with the input PMOS at plus and minus 20 % width is taken on schematic
+copies of the shifter, compared with each other only, because sign-off replaces the cell by its
+extraction. A mismatch sample runs only the lock search and prints ``delay_rise_ps``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+   * - swing_margin_pct: margin of ``out`` beyond 10 and 90 % of VDD, worst over VCTRL
+     - shifter_swing
+     - at least 0
+   * - current_ua: mean VDD and VCTRL current of one shifter, its buffer and sampler clock at lock
+     - shifter_current_ua
+     - at most 4 uA
+   * - delay_rise_ps over 40 samples at tt
+     - shifter_sigma
+     - sigma at most 2.5 ps
+   * - delay_rise_ps, delay_fall_ps: from the code node at VCTRL / 2 to ``out`` at VDD / 2, and the same
+       for the even code
+     - none
+     - printed only
+   * - delay_per_10mv_ps, delay_pmos_plus20_ps, delay_pmos_minus20_ps
+     - none
+     - printed only
+
+sampler bench
+~~~~~~~~~~~~~
+
+``benches/sampler.sp`` clocks the extracted sampler at 250 MHz from a source with 100 ps edges. The
+aperture is the time of the rising STARTSTOP edge against the rising clock at which the latch just sets,
+found by bisection to 0.1 ps from a bracket of -400 to 200 ps, one clock edge a trial; positive means that
+STARTSTOP may rise after the clock. The same search on the falling edge gives ``aperture_fall_ps``, and
+their difference is how much shorter the window of set latches is than STARTSTOP. The current is the mean
+supply current over four periods with STARTSTOP low, plus the charge that the clock input takes once a
+period, which the shifter's buffer supplies. That charge is therefore counted in both cells' current rows. For the RSTN case a STARTSTOP window sets the latch over three
+clock edges and falls; a 0.5 ns RSTN pulse then ends at one of four times before the next clock edge, and
+each latch still set at the end of the run counts as a hit that came back. A mismatch sample runs only the
+rising aperture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+   * - current_ua, at tt
+     - sampler_current_ua
+     - at most 3 uA
+   * - aperture_ps over 40 samples at tt
+     - sampler_aperture_sigma
+     - sigma at most 4 ps
+   * - hits_after_rstn
+     - sampler_rstn_clear
+     - at most 0
+   * - clk_to_q_ps, aperture_fall_ps, window_loss_ps, clk_load_ff, supply_ua
+     - none
+     - printed only
+
+Results of the code cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run of 918e224 (``signoff run signoff/tof64_sky130.toml``, 2026-12-22), on the extracted cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - shifter delay_rise_ps / delay_fall_ps
+     - 377 / 782
+     - 402 / 1014
+     - 379 / 639
+     -
+   * - the same on the even code
+     - 388 / 812
+     - 412 / 1039
+     - 392 / 664
+     -
+   * - shifter delay_per_10mv_ps
+     - -8.5
+     - -7.7
+     - -9.5
+     -
+   * - shifter delay_pmos_plus20_ps / minus20_ps
+     - +0.51 / -0.55
+     - +0.71 / -0.81
+     - +0.91 / -0.95
+     -
+   * - shifter current_ua (VDD + VCTRL)
+     - 9.38 (5.25 + 4.14)
+     - 9.13 (4.62 + 4.51)
+     - 11.05 (7.17 + 3.87)
+     - at most 4, not met
+   * - shifter swing_margin_pct
+     - 9.95
+     - 9.74
+     - 9.92
+     - at least 0
+   * - shifter delay_rise_ps, sigma of 40 samples
+     - 8.18
+     -
+     -
+     - at most 2.5, not met
+   * - sampler aperture_ps / aperture_fall_ps
+     - -105.3 / -99.8
+     - -191.3 / -192.9
+     - -60.9 / -58.7
+     -
+   * - sampler clk_to_q_ps
+     - 315
+     - 512
+     - 222
+     -
+   * - sampler current_ua
+     - 1.23
+     - 1.07
+     - 1.46
+     - at most 3 at tt
+   * - sampler clk_load_ff
+     - 2.74
+     - 2.66
+     - 2.83
+     -
+   * - sampler aperture_ps, sigma of 40 samples
+     - 2.84
+     -
+     -
+     - at most 4
+   * - sampler hits_after_rstn
+     - 0
+     - 0
+     - 0
+     - at most 0
+
+Two rows of the shifter are not met and are on the pending list with their figures. The delay spread
+(``shifter_sigma``) was 42 ps in the first drawing (CI run of 3b7654e), which had a minimum input inverter
+and 0.5 um long series PMOS in the latch. The second design pass made three attempts, each drawn, extracted and run in the
+bench at the three corners and over 20 mismatch samples at tt, outside CI on 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes that differ (W/L in um)
+     - Rise / fall at tt
+     - Sigma, 20 samples
+     - Current tt / ss_cold / ff_hot
+     - Swing
+   * - 1
+     - input 0.84/0.3 both, second inverter PMOS 1.0, pull-downs 1.0, series PMOS 0.42/0.3, buffer PMOS 0.6
+     - 472 / 1307 ps
+     - 11.8 ps
+     - 9.85 / 9.53 / 11.98 uA
+     - fails at ss_cold and 0.75 V, because the long input PMOS cannot lift the inverter output
+   * - 2, kept
+     - as in the schematic
+     - 377 / 782 ps
+     - 7.6 ps
+     - 9.38 / 9.13 / 11.05 uA
+     - met
+   * - 3
+     - as 2 with the second inverter PMOS 1.2 and its pull-down 0.84
+     - 390 / 758 ps
+     - 9.3 ps
+     - 9.06 / 8.79 / 10.74 uA
+     - met
+
+The spread of the kept drawing splits into the input and the latch. Each device's delay sensitivity to its
+threshold, taken on the extracted cell and multiplied by the threshold spread of the kit's mismatch model,
+gives 4.9 ps for the input NMOS (10.8 mV at 1.5 by 0.2 um, times 0.455 ps/mV on the code edge) and about
+4.5 ps for the latch (second inverter PMOS 2.4 ps, wide pull-down 3.0 ps, buffer PMOS 2.3 ps), 6.6 ps
+together against 8.2 ps over 40 samples in the bench. 2.5 ps would need an input NMOS of about 1.2 um2, four
+times the gate that the code node is allowed to carry, and about nine times the gate area in the three latch
+devices, with the current that comes with it. Per code, 8.2 ps is 0.13 LSB, about twice the 4 ps that the
+plan gives to the per-code errors together.
+
+The current (``shifter_current_ua``) is 9.1 to 11.1 uA against 4 uA. It is mostly switching charge: at
+ff_hot about 2.6 uA is the buffer driving its own drain and the sampler clock, and every femtofarad on the
+latch output costs about 0.5 uA. The first drawing drew 8.5 to 10.6 uA and was 1.7 times slower.
+
+The even-odd alternation of the line with this shifter on every code node, in place of the dcell bench's
+code load, was run once outside CI (2026-12-22): one transient of the extracted 36-cell line with a sampler
+behind every shifter, at the dcell bench's lock voltage of each corner, codes 4 to 59, with half a pair
+resistor as the series resistor. Positive means that the odd codes are late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code load
+     - tt
+     - ss_cold
+     - ff_hot
+   * - shifter as drawn, at the shifter outputs
+     - +0.157 LSB
+     - +0.135 LSB
+     - +0.180 LSB
+   * - shifter as drawn, at the code nodes
+     - +0.097 LSB
+     - +0.080 LSB
+     - +0.160 LSB
+   * - first drawing of the shifter, at the shifter outputs
+     - +0.178 LSB
+     - +0.168 LSB
+     - +0.196 LSB
+
+A second reading of the same crossings, the mean delay of each odd code behind the midpoint of its two even
+neighbours, gives 9.9, 8.5 and 11.3 ps (0.157, 0.135 and 0.180 LSB) for the shifter as drawn, equal to the
+table. The alternation
+at the shifter outputs moves by only 0.045 LSB over the corners, against 0.26 LSB with the dcell bench's code
+load in the review (finding 20), so a series resistor trimmed on it can hold at every corner. The code load
+and the series resistor are settled by the line bench.
+
 Cells not built yet
 -------------------
 
 The rules below are part of each cell's description; the rows that will hold them are on the pending list.
-
-shifter
-  One code level shifter from VCTRL into VDD, the same cell on every code node and every end-pair node.
-  Every shifter output drives an identical buffer, and the samplers and the phase detector hang behind those
-  buffers, so the detector wiring on codes 0 and 64 loads no code node (row ``tof64_inl_total``).
-
-sampler
-  True single-phase-clock flip-flop with D = STARTSTOP, clocked by its shifter, and a set latch, on VDD.
-  RSTN low clears the flip-flop as well as the latch, so no hit comes back at the end of a reset pulse. The
-  sampler bench ends one RSTN pulse within a period of STARTSTOP falling and counts the hits that come back
-  (row ``sampler_rstn_clear``, at most 0).
 
 fld
   False-lock detector, watchdog and marker; it also drives LOCK. The loop is in lock when the UP and DOWN

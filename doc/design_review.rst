@@ -191,10 +191,12 @@ The findings keep the numbering of that review.
        square INL 0.036 LSB2 before mismatch). A linear 4 fF load gave 0.05 LSB, so the error comes from
        the non-linear input and its kick back into the tap drivers.
      - high
-     - The shifter's input is one minimum inverter on VCTRL, and its latch is driven through a second
-       inverter, so nothing kicks back into the code node. The code load and the series resistor are
-       chosen on the extracted line by the worst case over the corners.
-     - SHIFTER_ALTERNATION
+     - The shifter's input is one inverter on VCTRL with at most 0.3 um2 of gate a device, and its latch
+       is driven through a second inverter, so nothing kicks back into the code node. The code load and the
+       series resistor are chosen on the extracted line by the worst case over the corners.
+     - The alternation with the shifter cell in place of the dcell bench's code load was run once outside
+       CI, on the extracted 36-cell line at the bench's lock voltage, codes 4 to 59 (see :doc:`cells`). Row
+       ``line_even_odd`` of the line bench is not built yet.
    * - 16
      - CI time was almost all the dcell bench. Sign-off's decks loaded the sky130 models without
        ``set ngbehavior=hsa`` (17 s a reset against 4.7 s), and the netlists with wire resistance ran 3.5
@@ -204,7 +206,12 @@ The findings keep the numbering of that review.
        search from the voltage that kitlock size predicts and each later search from the last one, and
        stops each transient once both edges have left the line. Wire resistance is extracted only on
        dcell and dummy.
-     - DCELL_TIME
+     - CI prints the wall time and core-minutes of every bench and corner (``kitlock runtimes``). The dcell
+       bench took about 1,170 s of the 1,310 s check step in the CI run of 9cc0834, its three corners side by
+       side, and 1,030 to 1,210 s of one core a corner when that deck was run again outside CI with
+       ``set ngbehavior=hsa``. In the CI run of 918e224 it took 5.0, 4.8 and 4.9 core-minutes at tt,
+       ss_cold and ff_hot, with five transients a corner instead of nine to eleven, and the whole CI run
+       took 669 s on 8 cores. That is still over the 3 core-minutes a corner aimed at.
    * - 17
      - An interp cell is 220 um2 because its resistor row is as wide as a dcell, so 34 pairs take
        7,500 um2 against 1,500 um2 in the area budget.
@@ -264,4 +271,6 @@ The findings keep the numbering of that review.
        rises, so 32 codes could come back after a 4 ns window.
      - medium
      - RSTN clears the sampler's flip-flop as well as its latch (case S2).
-     - SAMPLER_RSTN
+     - Row ``sampler_rstn_clear`` of the sampler bench, met at every corner (0 hits back in the CI run of
+       918e224). A copy of the sampler whose flip-flop RSTN does not clear gave 2 hits back in the same
+       bench, run outside CI.

@@ -5,9 +5,9 @@ SKY130 and IHP SG13G2. Its first design is tof64: a 32-stage line of differentia
 interpolation pairs, locked to a 250 MHz reference, which gives 64 codes of 62.5 ps.
 
 kitlock, the project's Rust program, sizes the line on both kits from `specs/tof64.toml` (`kitlock size`,
-described in `doc/size.rst`). The sky130 line cells (dcell, dummy, interp and series) are drawn so far and
-pass DRC, LVS and extraction. Their control range is met at every corner; the loaded stage is 1.6 times the unloaded one
-against 1.3, so that row is still open (`doc/cells.rst`). What the specification asks for and is not built
+described in `doc/size.rst`). The sky130 line cells (dcell, dummy, interp and series) and the code cells
+under them (shifter and sampler) are drawn so far and pass DRC, LVS and extraction. Their results and the
+rows still open are in `doc/cells.rst`. What the specification asks for and is not built
 or met yet is listed in `signoff/pending`, one row each with its reason.
 
 ## Commands
