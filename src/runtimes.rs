@@ -171,11 +171,20 @@ pub fn table(groups: &[Group]) -> String {
         *benches.entry(&group.bench).or_default() += group.core_minutes;
     }
     for (bench, minutes) in &benches {
-        writeln!(text, "{:<12} {:<22} {:>5} {:>9} {:>9.2}", bench, "all", "", "", minutes)
-            .unwrap();
+        writeln!(
+            text,
+            "{:<12} {:<22} {:>5} {:>9} {:>9.2}",
+            bench, "all", "", "", minutes
+        )
+        .unwrap();
     }
     let total: f64 = benches.values().sum();
-    writeln!(text, "{:<12} {:<22} {:>5} {:>9} {:>9.2}", "total", "", "", "", total).unwrap();
+    writeln!(
+        text,
+        "{:<12} {:<22} {:>5} {:>9} {:>9.2}",
+        "total", "", "", "", total
+    )
+    .unwrap();
     text
 }
 
@@ -193,12 +202,14 @@ mod tests {
 
     struct Scratch(PathBuf);
 
+    fn at(seconds: u64) -> SystemTime {
+        SystemTime::UNIX_EPOCH + Duration::from_secs(2_000_000_000 + seconds)
+    }
+
     impl Scratch {
         fn new(name: &str) -> Scratch {
-            let folder = std::env::temp_dir().join(format!(
-                "kitlock-runtimes-{name}-{}",
-                std::process::id()
-            ));
+            let folder = std::env::temp_dir()
+                .join(format!("kitlock-runtimes-{name}-{}", std::process::id()));
             let _ = fs::remove_dir_all(&folder);
             fs::create_dir_all(folder.join("spec")).unwrap();
             Scratch(folder)
@@ -207,11 +218,10 @@ mod tests {
         fn run(&self, bench: &str, folder: &str, start: u64, seconds: u64) {
             let dir = self.0.join("spec").join(bench).join(folder);
             fs::create_dir_all(&dir).unwrap();
-            let base = SystemTime::UNIX_EPOCH + Duration::from_secs(2_000_000_000);
-            for (file, at) in [("run.sp", start), ("run.log", start + seconds)] {
-                let handle = File::create(dir.join(file)).unwrap();
-                handle
-                    .set_modified(base + Duration::from_secs(at))
+            for (file, time) in [("run.sp", start), ("run.log", start + seconds)] {
+                File::create(dir.join(file))
+                    .unwrap()
+                    .set_modified(at(time))
                     .unwrap();
             }
         }
@@ -226,7 +236,9 @@ mod tests {
     fn find<'a>(groups: &'a [Group], bench: &str, corner: &str, samples: bool) -> &'a Group {
         groups
             .iter()
-            .find(|group| group.bench == bench && group.corner == corner && group.samples == samples)
+            .find(|group| {
+                group.bench == bench && group.corner == corner && group.samples == samples
+            })
             .unwrap()
     }
 
@@ -251,7 +263,10 @@ mod tests {
 
     #[test]
     fn wall_time_spans_first_start_to_last_end_in_either_order() {
-        for order in [[("tt_sample_1", 0, 50), ("tt_sample_2", 20, 10)], [("tt_sample_1", 20, 10), ("tt_sample_2", 0, 50)]] {
+        for order in [
+            [("tt_sample_1", 0, 50), ("tt_sample_2", 20, 10)],
+            [("tt_sample_1", 20, 10), ("tt_sample_2", 0, 50)],
+        ] {
             let scratch = Scratch::new("order");
             for (folder, start, seconds) in order {
                 scratch.run("sampler", folder, start, seconds);
@@ -278,7 +293,9 @@ mod tests {
                 .unwrap()
                 .to_string()
         };
-        assert!(text.lines().any(|line| line.starts_with("dcell") && line.contains(" all ") && line.ends_with("2.00")));
+        assert!(text.lines().any(|line| line.starts_with("dcell")
+            && line.contains(" all ")
+            && line.ends_with("2.00")));
         assert_eq!(line("total"), "3.00");
     }
 
@@ -303,23 +320,31 @@ mod tests {
     fn log_older_than_deck_fails() {
         let scratch = Scratch::new("older");
         scratch.run("dcell", "tt", 0, 10);
-        let base = SystemTime::UNIX_EPOCH + Duration::from_secs(2_000_000_000);
         File::options()
             .write(true)
             .open(scratch.0.join("spec/dcell/tt/run.sp"))
             .unwrap()
-            .set_modified(base + Duration::from_secs(20))
+            .set_modified(at(20))
             .unwrap();
-        assert!(collect(&scratch.0).unwrap_err().to_string().contains("older"));
+        assert!(collect(&scratch.0)
+            .unwrap_err()
+            .to_string()
+            .contains("older"));
     }
 
     #[test]
     fn missing_results_fail() {
         let scratch = Scratch::new("missing");
-        assert!(collect(&scratch.0).unwrap_err().to_string().contains("no bench was run"));
+        assert!(collect(&scratch.0)
+            .unwrap_err()
+            .to_string()
+            .contains("no bench was run"));
         assert!(collect(&scratch.0.join("nothing")).is_err());
         fs::create_dir_all(scratch.0.join("spec/dcell")).unwrap();
-        assert!(collect(&scratch.0).unwrap_err().to_string().contains("no run folder"));
+        assert!(collect(&scratch.0)
+            .unwrap_err()
+            .to_string()
+            .contains("no run folder"));
     }
 
     #[test]
@@ -327,6 +352,9 @@ mod tests {
         let scratch = Scratch::new("nodeck");
         scratch.run("dcell", "tt", 0, 10);
         fs::remove_file(scratch.0.join("spec/dcell/tt/run.sp")).unwrap();
-        assert!(collect(&scratch.0).unwrap_err().to_string().contains("no run.sp"));
+        assert!(collect(&scratch.0)
+            .unwrap_err()
+            .to_string()
+            .contains("no run.sp"));
     }
 }
