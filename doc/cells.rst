@@ -503,7 +503,7 @@ ff_hot about 2.6 uA is the buffer driving its own drain and the sampler clock, a
 latch output costs about 0.5 uA. The first drawing drew 8.5 to 10.6 uA and was 1.7 times slower.
 
 The even-odd alternation of the line with this shifter on every code node, in place of the dcell bench's
-code load, was run once outside CI (2026-12-22): one transient of the extracted 36-cell line with a sampler
+code load, was run once outside CI on 2026-12-22, on the cells of 918e224: one transient of the extracted 36-cell line with a sampler
 behind every shifter, at the dcell bench's lock voltage of each corner, codes 4 to 59, with half a pair
 resistor as the series resistor. Positive means that the odd codes are late.
 
@@ -522,7 +522,7 @@ resistor as the series resistor. Positive means that the odd codes are late.
      - +0.097 LSB
      - +0.080 LSB
      - +0.160 LSB
-   * - first drawing of the shifter, at the shifter outputs
+   * - first drawing of the shifter (3b7654e), at the shifter outputs
      - +0.178 LSB
      - +0.168 LSB
      - +0.196 LSB
