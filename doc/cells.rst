@@ -30,6 +30,10 @@ All line cells run from VCTRL and carry only loads that repeat every period.
    * - series
      - a b vss
      - One res_high_po resistor of half a pair resistor, with the same width and orientation.
+   * - splitter
+     - clkref outp outn vctrl vss
+     - Two inverters on VCTRL that turn CLKREF into a pair, and a stage that brings the pair into step.
+       It abuts the first dcell, and outp rises with CLKREF.
 
 The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the resistor lengths are in
 ``interp.spice`` and ``series.spice``. They predate kitlock size, whose choice for each kit is given in
@@ -54,10 +58,14 @@ right edge carries outp. Abutting two cells therefore connects outp to inn and o
 stage, and every positive output rises on a rising CLKREF. The tap leaves on metal2 at the middle of the top
 edge.
 
-The resistor row sits above the line, tiled as series, interp, series and so on, with the width of one
-series and one interp equal to the dcell width. Each series cell sits over one tap, and its metal1 bar along
-the bottom edge joins the two interp cells on either side, so the pairs run from tap to tap. Both resistor
-cells run their resistors vertically and carry a vss rail with a substrate tap along the top edge.
+The resistor row sits above the line in two sub-rows, each cell as wide as a dcell. A series cell sits
+over every dcell, and an interp cell sits above the series row, offset by half a dcell, so that it spans
+from one tap to the next. Both cells run their resistors horizontally (one row in series, two in interp)
+and share a vss rail with a substrate tap where the two sub-rows meet. The tap reaches series ``a`` on a
+metal2 line down the middle of the cell, which is also where the interp's ``a`` and ``b`` land on its
+bottom edge. Series ``b`` and interp ``mid`` drop to the bottom edge on metal3, 2 um left of the middle of
+their cells, where the code route to the shifter below takes them. A resistor with its heads may span at
+most 14.11 um in a cell, which keeps rpm.2 to the next cell, so l is at most 9.95 um.
 
 dcell bench
 ~~~~~~~~~~~
@@ -533,6 +541,143 @@ table. The alternation
 at the shifter outputs moves by only 0.045 LSB over the corners, against 0.26 LSB with the dcell bench's code
 load in the review (finding 20), so a series resistor trimmed on it can hold at every corner. The code load
 and the series resistor are settled by the line bench.
+
+Master line on sky130
+---------------------
+
+``kitlock tile --stages 32 --interp 2 --dummies 2 -o build/sky130A`` writes the master line as a netlist
+(``line.spice``), a layout (``line.gds``) and a LEF (``line.lef``). The netlist is written instance by
+instance from the leaf schematics. The layout places the leaf GDS of the same folder by abutment and joins
+them with straight tracks, with no router. The kit facts it uses (layers, rules for the tracks and vias, and
+where the via stacks sit in each leaf) are in the ``[tile]`` section of ``kits/sky130A.toml``. The netlist
+and LEF are committed in ``views/sky130A/`` and held equal to the rebuilt ones by sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - clkref
+     - metal1, left edge
+     - reference into the splitter
+   * - startstop
+     - metal2, bottom edge
+     - root of the STARTSTOP tree into every sampler's ``d``
+   * - rstn
+     - metal1, left edge
+     - clears every sampler
+   * - code0, code64
+     - metal3, left and right edges
+     - shifter outputs of codes 0 and 64, for the phase detector
+   * - hit0 to hit63
+     - metal2, bottom edge
+     - sampler hits, one under each code's column
+   * - vctrl
+     - metal5
+     - line supply, a strap over the line and the shifters
+   * - vdd, vss
+     - metal4
+     - code-cell supply and ground, straps along the rows
+
+Rows from the bottom:
+
+- The STARTSTOP tree, a binary tree of metal3 bars and metal2 drops whose branches to the 64 samplers have
+  equal length (250.300 to 250.305 um, from the run of ``kitlock tile`` on 2026-12-22). The dummy samplers
+  hold ``d`` at VSS instead.
+- 71 samplers and 71 shifters in columns, one for each code node (nodes 2 to 66 of the line, codes 0 to 64)
+  and for each node of the end pairs (nodes 0, 1 and 67 to 70). Codes 0 to 63 have a sampler with a hit
+  output; code 64 and the end pairs have dummy samplers.
+- The line: the splitter, two pre-dummies, 32 stages and two post-dummies, all drawn as dcell, so that
+  every tap carries the same driver.
+- The resistor row: a series resistor on each of the 36 taps and 35 interpolation pairs, from the first
+  pre-dummy to tap 0, between the taps of the 32 stages, from tap 32 to the first post-dummy and from the
+  first to the second post-dummy. The first post-dummy's tap is therefore loaded from both sides.
+
+Each code node runs down on metal3 from its series or interp cell to the input of its shifter, so the
+columns follow the code routes and sit at 7.675 um pitch. VCTRL is fed from the metal5 strap by a via
+stack on the VCTRL rail of every dcell (36 feed points) and of every shifter. VSS has a metal4 strap on the
+line's bottom rail and one on the samplers' bottom rail, joined by spines at both ends, which also take the
+resistor row's rail. VDD has a metal4 strap on the shifters' bottom rail with a stack in every column.
+
+Where two leaves meet across a row edge, shapes of one layer that come closer than its spacing are joined
+over their common width: the substrate tap strips of the shifters and dcells with their li1, and the
+implants of the samplers' and shifters' n-tap strips. The shifter carries a substrate tap in the NMOS band
+between its two n-wells. Abutted shifters close their wells into strips across the line, which the
+latch-up reach of the rail taps does not cross (LU.2), so that tap is needed in the line but not in the
+single cell.
+
+``kitlock tile`` refuses a line it cannot build, with nothing written: fewer than 2 stages, interp other
+than 1 or 2, fewer than 1 dummy, a missing or unreadable leaf GDS or schematic, a leaf whose ports differ
+from what the tiler needs, and an output path that is a file or a folder that does not exist.
+
+Extraction
+~~~~~~~~~~
+
+The line is signed off on its own extraction (``layout/sky130A/line_extract.tcl``, run by ``make line``).
+Magic flattens the line, keeping only the top cell's labels, since like-named leaf labels would join
+nets, and extracts it with coupling capacitance. ``extresist`` then adds wire resistance on the nets that
+span the line: VCTRL with its feed points, VSS, STARTSTOP, RSTN, CLKREF, code0 and code64. Every other net
+has capacitance only. Magic's networks keep a point at every contact, which gives 80,572 resistors, most
+of them in the tap strips of the VSS and VCTRL rails. Inner points of a network are removed where the
+star of their resistors turns into a mesh of no more resistors (exact at DC), and the capacitance of a
+removed point moves to its neighbour of least resistance. The same script with no resistive nets writes
+the capacitance-only netlist ``line.c.spice``.
+
+Results of the master line
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``make line`` and ``signoff run signoff/tof64_sky130.toml`` on 2026-12-22, on the working tree that
+became the commit closing the tiling issue:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 573.65 x 30.76 um, 17,645 um2 inside the outline (signoff figure line.area_um2: 17,703 um2)
+   * - leaf instances, via stacks
+     - 250, 322
+   * - extracted devices
+     - 3,337
+   * - wiring capacitance (line.wiring_fF)
+     - 3,709 fF with resistance on the seven nets, 3,178 fF in the capacitance-only netlist
+   * - resistors after the reduction
+     - 72,374
+   * - drc, lvs, pex
+     - zero errors, in 15, 18 and 19 s for the eight cells against 3, 1 and 1 s for the seven leaves
+   * - tiler, extraction
+     - under 0.1 s for ``kitlock tile``; 30 s for the extraction with resistance and 8 s without
+
+The area against the plan's table, from the leaf outlines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Plan
+     - Drawn
+   * - stages and dummies with their drivers (36 dcells and the splitter)
+     - 5,000 um2
+     - 3,849 um2
+   * - interpolation pairs and series resistors (35 and 36)
+     - 1,500 um2 (34 and 33)
+     - 1,944 um2
+   * - code level shifters and samplers (71 each)
+     - 7,000 um2 (69 each)
+     - 7,580 um2
+   * - STARTSTOP tree, hit outputs and margins
+     - part of the routing row
+     - 4,272 um2
+
+The resistor row is over its 1,500 um2 (finding 17). The resistors are already turned horizontal, so the
+row is 3.57 um high across the 553 um of the line. Its height is set by three resistor rows with the rpm
+enclosure and spacing between them and the substrate tap. The resistor bodies take about 300 um2 of it.
+Folding a pair and a series resistor into one row does not fit, because 9.75 and 4.39 um with their heads
+are longer than a dcell. The end pairs of finding 26 add one pair and three series resistors to the plan's
+count. The drawn stage cells are smaller than the plan's row, which leaves the three rows at 13,373 um2
+against 13,500 um2.
 
 Cells not built yet
 -------------------

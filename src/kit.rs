@@ -62,6 +62,8 @@ pub struct Kit {
     pub devices: Devices,
     pub regulator: Regulator,
     pub layout: Layout,
+    #[serde(default)]
+    pub tile: Option<TileFacts>,
     #[serde(skip)]
     pub pdk_root: PathBuf,
 }
@@ -160,6 +162,68 @@ pub struct Layout {
     pub cell_um2_per_um: f64,
     pub resistor_pitch_um: f64,
     pub resistor_head_um: f64,
+}
+
+/// What `kitlock tile` needs of a kit: layers, rules and where its via stacks sit.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TileFacts {
+    pub schematics: String,
+    pub boundary: [i16; 2],
+    pub margin_um: f64,
+    pub strap_um: f64,
+    pub track_um: f64,
+    pub tree_pitch_um: f64,
+    pub tree_gap_um: f64,
+    pub metal: Vec<Metal>,
+    pub via: Vec<Via>,
+    pub stacks: Stacks,
+    /// layers below the first metal that the LEF obstructs whole, by their LEF names
+    #[serde(default)]
+    pub obstruct: Vec<String>,
+    /// layers whose shapes on either side of a row abutment are joined where they fall closer than spacing
+    #[serde(default)]
+    pub bridge: Vec<Bridge>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Bridge {
+    pub name: String,
+    pub layer: [i16; 2],
+    pub width_um: f64,
+    pub space_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Metal {
+    pub name: String,
+    pub drawing: [i16; 2],
+    pub label: [i16; 2],
+    pub pin: [i16; 2],
+    pub width_um: f64,
+    pub space_um: f64,
+    pub area_um2: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Via {
+    pub cut: [i16; 2],
+    pub size_um: f64,
+    pub below_um: f64,
+    pub above_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Stacks {
+    pub dcell_vctrl_x_um: f64,
+    pub shifter_vctrl_x_um: f64,
+    pub shifter_vss_x_um: f64,
+    pub shifter_vdd_x_um: f64,
+    pub sampler_vss_x_um: f64,
 }
 
 /// kits named by the files in root/kits, sorted

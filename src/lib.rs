@@ -6,6 +6,14 @@ pub mod ngspice;
 pub mod runtimes;
 pub mod spec;
 
+// tiling
+pub mod leaf;
+pub mod lef;
+pub mod line;
+pub mod netlist;
+pub mod tile;
+pub mod tiler;
+
 // sizing
 pub mod gmid;
 pub mod mismatch;

@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
+use kitlock::tile::{self, TileArgs};
 use kitlock::{codetime, runtimes, sizing, SizeArgs};
 
 #[derive(Parser)]
@@ -51,6 +52,24 @@ enum Command {
         /// codes a stage, with a locked line
         #[arg(long, default_value_t = 1, requires = "period_ns")]
         interpolation: u64,
+    },
+    /// netlist and tile the line from the leaf cells, with its LEF
+    Tile {
+        /// measuring stages
+        #[arg(long)]
+        stages: usize,
+        /// codes a stage: 1, or 2 with interpolation pairs
+        #[arg(long)]
+        interp: usize,
+        /// dummy cells at each end
+        #[arg(long)]
+        dummies: usize,
+        /// output folder that holds the leaf GDS, e.g. build/sky130A
+        #[arg(short = 'o', long = "out")]
+        out: PathBuf,
+        /// kit name [default: the output folder's name]
+        #[arg(long)]
+        kit: Option<String>,
     },
     /// print the wall time and core-minutes of every bench and corner of a sign-off run
     Runtimes {
@@ -106,6 +125,20 @@ fn run(cli: Cli) -> Result<()> {
             println!("{picoseconds:.3} ps ({:.6} ns)", picoseconds / 1000.0);
             Ok(())
         }
+        Command::Tile {
+            stages,
+            interp,
+            dummies,
+            out,
+            kit,
+        } => tile::run(&TileArgs {
+            stages,
+            interp,
+            dummies,
+            out,
+            kit,
+            root: std::env::current_dir()?,
+        }),
         Command::Runtimes { results } => {
             print!("{}", runtimes::report(&results)?);
             Ok(())

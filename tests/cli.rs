@@ -747,3 +747,419 @@ fn size_output_that_is_a_file_is_refused() {
     assert!(stderr(&output).contains("is a file"), "{}", stderr(&output));
     assert_eq!(fs::read_to_string(folder.join("taken")).unwrap(), "");
 }
+
+// kitlock tile
+
+const TILE: [&str; 9] = [
+    "tile",
+    "--stages",
+    "32",
+    "--interp",
+    "2",
+    "--dummies",
+    "2",
+    "-o",
+    "build/sky130A",
+];
+
+fn require_leaf_gds() {
+    for (leaf, _) in kitlock::netlist::LEAF_PORTS {
+        let path = project().join(format!("build/sky130A/{leaf}.gds"));
+        assert!(
+            path.is_file(),
+            "{} is missing; draw the leaf cells with make layout before this test",
+            path.display()
+        );
+    }
+}
+
+/// A scratch copy of the kits with the leaf schematics and the drawn leaf GDS.
+fn tile_copy(name: &str) -> PathBuf {
+    require_pdk_root();
+    require_leaf_gds();
+    let folder = project_copy(name);
+    for sub in ["schematics/sky130A", "build/sky130A"] {
+        fs::create_dir_all(folder.join(sub)).unwrap();
+    }
+    for (leaf, _) in kitlock::netlist::LEAF_PORTS {
+        for file in [
+            format!("schematics/sky130A/{leaf}.spice"),
+            format!("build/sky130A/{leaf}.gds"),
+        ] {
+            fs::copy(project().join(&file), folder.join(&file)).unwrap();
+        }
+    }
+    folder
+}
+
+fn tile_case(folder: &Path, case: &str, target: &str) {
+    fs::copy(
+        project().join("tests/cases/tile").join(case),
+        folder.join(target),
+    )
+    .unwrap();
+}
+
+const LINE_FILES: [&str; 3] = ["line.spice", "line.gds", "line.lef"];
+
+/// line files anywhere in the copy, the temporaries of an interrupted write included
+fn line_files(folder: &Path) -> Vec<PathBuf> {
+    files_under(folder)
+        .into_iter()
+        .filter(|path| {
+            path.file_name()
+                .and_then(|name| name.to_str())
+                .is_some_and(|name| name.starts_with("line.") || name.starts_with(".line."))
+        })
+        .collect()
+}
+
+fn contents(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
+    files_under(folder)
+        .into_iter()
+        .map(|path| {
+            let bytes = fs::read(folder.join(&path)).unwrap();
+            (path, bytes)
+        })
+        .collect()
+}
+
+/// the line files of one good run, made once
+fn good_line() -> &'static [(&'static str, Vec<u8>)] {
+    static FILES: OnceLock<Vec<(&'static str, Vec<u8>)>> = OnceLock::new();
+    FILES.get_or_init(|| {
+        let folder = tile_copy("tile_good_line");
+        let output = kitlock(&folder, &TILE);
+        assert!(output.status.success(), "{}", stderr(&output));
+        LINE_FILES
+            .iter()
+            .map(|name| {
+                (
+                    *name,
+                    fs::read(folder.join("build/sky130A").join(name)).unwrap(),
+                )
+            })
+            .collect()
+    })
+}
+
+/// Runs a tile that must be refused, first into an output folder without line files and then,
+/// where the folder exists, over the files of a good run. Neither run may change a file.
+fn tile_refused(folder: &Path, args: &[&str]) -> String {
+    assert!(line_files(folder).is_empty(), "{args:?}");
+    let before = contents(folder);
+    let output = kitlock(folder, args);
+    assert_eq!(
+        output.status.code(),
+        Some(1),
+        "{args:?}: {}",
+        stderr(&output)
+    );
+    assert!(line_files(folder).is_empty(), "{args:?}");
+    assert_eq!(contents(folder), before, "{args:?}");
+    let message = stderr(&output);
+
+    let position = args.iter().position(|arg| *arg == "-o").unwrap();
+    let out = folder.join(args[position + 1]);
+    if out.is_dir() {
+        for (name, bytes) in good_line() {
+            fs::write(out.join(name), bytes).unwrap();
+        }
+        let before = contents(folder);
+        let output = kitlock(folder, args);
+        assert_eq!(
+            output.status.code(),
+            Some(1),
+            "{args:?}: {}",
+            stderr(&output)
+        );
+        assert_eq!(stderr(&output), message, "{args:?}");
+        assert_eq!(contents(folder), before, "{args:?}");
+        for name in LINE_FILES {
+            fs::remove_file(out.join(name)).unwrap();
+        }
+    }
+    message
+}
+
+fn tile_args<'a>(stages: &'a str, interp: &'a str, dummies: &'a str, out: &'a str) -> Vec<&'a str> {
+    vec![
+        "tile",
+        "--stages",
+        stages,
+        "--interp",
+        interp,
+        "--dummies",
+        dummies,
+        "-o",
+        out,
+    ]
+}
+
+#[test]
+fn tile_writes_the_line_and_repeats_it_exactly() {
+    let folder = tile_copy("tile_good");
+    let out = folder.join("build/sky130A");
+    let output = kitlock(&folder, &TILE);
+    assert!(output.status.success(), "{}", stderr(&output));
+    for name in LINE_FILES {
+        assert!(
+            stdout(&output).contains(&format!("wrote build/sky130A/{name}\n")),
+            "{}",
+            stdout(&output)
+        );
+    }
+    let first: Vec<Vec<u8>> = LINE_FILES
+        .iter()
+        .map(|name| fs::read(out.join(name)).unwrap())
+        .collect();
+    let spice = String::from_utf8(first[0].clone()).unwrap();
+    assert_eq!(
+        spice.lines().next(),
+        Some("* line: generated by `kitlock tile --stages 32 --interp 2 --dummies 2 -o build/sky130A`; do not edit")
+    );
+    assert!(spice.contains("\n.subckt line clkref startstop rstn code0 code64 hit0 "));
+    let library = gds21::GdsLibrary::load(out.join("line.gds")).unwrap();
+    assert!(library
+        .structs
+        .iter()
+        .any(|structure| structure.name == "line"));
+    let lef = String::from_utf8(first[2].clone()).unwrap();
+    assert!(lef.contains("MACRO line"), "{lef}");
+
+    // GDS dates hold whole seconds, so a date from the clock would show after this pause
+    std::thread::sleep(std::time::Duration::from_millis(1100));
+    let output = kitlock(&folder, &TILE);
+    assert!(output.status.success(), "{}", stderr(&output));
+    for (name, bytes) in LINE_FILES.iter().zip(&first) {
+        assert!(
+            fs::read(out.join(name)).unwrap() == *bytes,
+            "{name} differs"
+        );
+    }
+    assert_eq!(line_files(&folder).len(), 3);
+}
+
+#[test]
+fn tile_shape_past_its_limits_is_refused() {
+    let folder = tile_copy("tile_shape");
+    for (stages, interp, dummies, message) in [
+        ("1", "2", "2", "--stages 1: a line needs at least 2 stages"),
+        ("0", "1", "1", "--stages 0: a line needs at least 2 stages"),
+        (
+            "32",
+            "0",
+            "2",
+            "--interp 0: a tap is split into 1 or 2 codes, nothing else is drawn",
+        ),
+        (
+            "32",
+            "3",
+            "2",
+            "--interp 3: a tap is split into 1 or 2 codes, nothing else is drawn",
+        ),
+        (
+            "32",
+            "2",
+            "0",
+            "--dummies 0: each end of the line needs at least 1 dummy",
+        ),
+        (
+            "257",
+            "2",
+            "2",
+            "--stages 257: the tiler draws at most 256 stages",
+        ),
+        (
+            "32",
+            "2",
+            "9",
+            "--dummies 9: the tiler draws at most 8 dummies at each end",
+        ),
+    ] {
+        let args = tile_args(stages, interp, dummies, "build/sky130A");
+        assert_eq!(
+            tile_refused(&folder, &args),
+            format!("kitlock: {message}\n")
+        );
+    }
+
+    // the least line of each kind is built, and the largest
+    for (stages, interp, dummies) in [("2", "1", "1"), ("2", "2", "1"), ("256", "2", "8")] {
+        let output = kitlock(
+            &folder,
+            &tile_args(stages, interp, dummies, "build/sky130A"),
+        );
+        assert!(
+            output.status.success(),
+            "--stages {stages} --interp {interp}: {}",
+            stderr(&output)
+        );
+        assert_eq!(line_files(&folder).len(), 3);
+    }
+}
+
+#[test]
+fn tile_nokit_is_refused() {
+    let folder = tile_copy("tile_nokit");
+    let message = "kitlock: kit nokit is not on this machine; kits here: ihp-sg13g2, sky130A\n";
+    let mut args = TILE.to_vec();
+    args.extend(["--kit", "nokit"]);
+    assert_eq!(tile_refused(&folder, &args), message);
+
+    // the kit named by the output folder
+    fs::create_dir_all(folder.join("build/nokit")).unwrap();
+    for entry in fs::read_dir(folder.join("build/sky130A")).unwrap() {
+        let path = entry.unwrap().path();
+        fs::copy(
+            &path,
+            folder.join("build/nokit").join(path.file_name().unwrap()),
+        )
+        .unwrap();
+    }
+    let args = tile_args("32", "2", "2", "build/nokit");
+    assert_eq!(tile_refused(&folder, &args), message);
+}
+
+#[test]
+fn tile_output_that_is_a_file_is_refused() {
+    let folder = tile_copy("tile_output_file");
+    fs::write(folder.join("taken"), "earlier\n").unwrap();
+    let mut args = tile_args("32", "2", "2", "taken");
+    args.extend(["--kit", "sky130A"]);
+    assert_eq!(
+        tile_refused(&folder, &args),
+        "kitlock: -o taken: is a file, not a folder\n"
+    );
+    assert_eq!(
+        fs::read_to_string(folder.join("taken")).unwrap(),
+        "earlier\n"
+    );
+}
+
+#[test]
+fn tile_missing_output_folder_is_refused() {
+    let folder = tile_copy("tile_no_output");
+    let mut args = tile_args("32", "2", "2", "build/other");
+    args.extend(["--kit", "sky130A"]);
+    assert_eq!(
+        tile_refused(&folder, &args),
+        "kitlock: -o build/other: no such folder; draw the leaf cells into it first\n"
+    );
+    assert!(!folder.join("build/other").exists());
+}
+
+#[test]
+fn tile_missing_leaf_gds_is_refused() {
+    let folder = tile_copy("tile_missing_gds");
+    let path = folder.join("build/sky130A/sampler.gds");
+    fs::remove_file(&path).unwrap();
+    let path = folder
+        .canonicalize()
+        .unwrap()
+        .join("build/sky130A/sampler.gds");
+    assert_eq!(
+        tile_refused(&folder, &TILE),
+        format!(
+            "kitlock: leaf sampler: {} is missing; draw the leaf cells first\n",
+            path.display()
+        )
+    );
+}
+
+#[test]
+fn tile_garbled_leaf_gds_is_refused() {
+    let folder = tile_copy("tile_garbled_gds");
+    let path = folder
+        .canonicalize()
+        .unwrap()
+        .join("build/sky130A/dcell.gds");
+    for (case, fault) in [
+        (
+            "garbled.gds",
+            "is not a GDS file: record type 105 is not one of GDSII",
+        ),
+        ("empty.gds", "is empty"),
+        ("cut_short.gds", "is not a GDS file: it is cut short"),
+        ("no_cell.gds", "has no cell dcell"),
+        (
+            "dcell_no_outline.gds",
+            "needs exactly one outline on layer 235/4, found 0",
+        ),
+    ] {
+        tile_case(&folder, case, "build/sky130A/dcell.gds");
+        assert_eq!(
+            tile_refused(&folder, &TILE),
+            format!("kitlock: leaf dcell: {} {fault}\n", path.display()),
+            "{case}"
+        );
+    }
+}
+
+#[test]
+fn tile_missing_schematic_is_refused() {
+    let folder = tile_copy("tile_missing_schematic");
+    fs::remove_file(folder.join("schematics/sky130A/interp.spice")).unwrap();
+    let path = folder
+        .canonicalize()
+        .unwrap()
+        .join("schematics/sky130A/interp.spice");
+    let message = tile_refused(&folder, &TILE);
+    assert!(
+        message.starts_with(&format!(
+            "kitlock: leaf interp: cannot read its schematic {}: ",
+            path.display()
+        )),
+        "{message}"
+    );
+}
+
+#[test]
+fn tile_schematic_with_other_ports_is_refused() {
+    let folder = tile_copy("tile_wrong_ports");
+    tile_case(
+        &folder,
+        "shifter_wrong_ports.spice",
+        "schematics/sky130A/shifter.spice",
+    );
+    assert_eq!(
+        tile_refused(&folder, &TILE),
+        "kitlock: leaf shifter: its schematic has ports in out vdd vss, the line wires in out vctrl vdd vss\n"
+    );
+}
+
+#[test]
+fn tile_garbled_schematic_is_refused() {
+    let folder = tile_copy("tile_garbled_schematic");
+    let schematics = folder.canonicalize().unwrap().join("schematics/sky130A");
+    tile_case(
+        &folder,
+        "sampler_cut_short.spice",
+        "schematics/sky130A/sampler.spice",
+    );
+    assert_eq!(
+        tile_refused(&folder, &TILE),
+        format!(
+            "kitlock: {}: 1 .subckt and 0 .ends cards; the file is cut short or garbled\n",
+            schematics.join("sampler.spice").display()
+        )
+    );
+
+    fs::copy(
+        project().join("schematics/sky130A/sampler.spice"),
+        folder.join("schematics/sky130A/sampler.spice"),
+    )
+    .unwrap();
+    tile_case(
+        &folder,
+        "series_garbled.spice",
+        "schematics/sky130A/series.spice",
+    );
+    assert_eq!(
+        tile_refused(&folder, &TILE),
+        format!(
+            "kitlock: {}: subcircuit series has a port named b)\n",
+            schematics.join("series.spice").display()
+        )
+    );
+}

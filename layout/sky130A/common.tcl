@@ -288,7 +288,6 @@ proc line_plan {} {
         set x [expr {[dict get $island right] + 0.27}]
     }
     set width [grid_up [expr {$x - 0.27 + $::edge_margin}] 0.01]
-    set width [expr {max($width, [resistor_row_min_width])}]
 
     # y levels
     set n_top [expr {0.655 + $n_height}]
@@ -501,18 +500,29 @@ proc draw_line_cell {ports} {
 set resistor sky130_fd_pr__res_high_po_0p35
 set resistor_width 0.35
 set resistor_head 2.16
-set resistor_bottom 0.6
-set resistor_margin 0.525
-set series_width [expr {$resistor_width + 2 * $resistor_margin}]
-set interp_pitch 1.2
+set resistor_pitch 0.56
 
-# the a bar and the interp stubs stay one metal1 space above the bottom edge,
-# clear of the vctrl rail of the line cell below
-set bar_bottom 0.14
-set bar_top 0.44
+# rpm, which the gds output grows 0.2 um around the poly and to 1.27 um across a
+# lone row, must keep 0.84 um from the rpm of every neighbour (rpm.2)
+set rpm_margin 0.2
+set rpm_width 1.27
+set rpm_space 0.84
 
-proc resistor_row_min_width {} {
-    expr {2 * $::series_width + $::interp_pitch}
+set band_tap 0.25
+set band_tap_gap 0.48
+
+# the rpm of the series row keeps 0.2 um from the nsdm of the n+ tap strip that
+# runs 0.18 um below the top edge of the line cell
+set series_bottom 0.605
+
+set head_via 0.3
+
+proc resistor_span {length} {
+    expr {2 * $::resistor_head + [on_grid [expr {$length - 0.16}]]}
+}
+
+proc series_height {} {
+    grid_up [expr {$::series_bottom + $::resistor_width + $::band_tap_gap + $::band_tap}] 0.01
 }
 
 proc resistor_length {file name device} {
@@ -525,52 +535,72 @@ proc resistor_length {file name device} {
     if {[on_grid [expr {$length - 0.16}]] < $::resistor_width} {
         error "[file join $::schematic_dir $file]: $device has l=$length; its body would be shorter than wide"
     }
+    set room [expr {[line_cell_width] - 2 * $::rpm_margin - $::rpm_space}]
+    if {[resistor_span $length] > $room + 1e-6} {
+        error "[file join $::schematic_dir $file]: $device has l=$length; with its heads it spans\
+            [resistor_span $length] um, and $room um is the most that keeps rpm.2 to the next cell"
+    }
     return $length
 }
 
-proc resistor_top {length} {
-    expr {$::resistor_bottom + 2 * $::resistor_head + [on_grid [expr {$length - 0.16}]]}
-}
-
-proc resistor_row_height {} {
-    set longest [tcl::mathfunc::max \
-        [resistor_length series.spice series xr] \
-        [resistor_length interp.spice interp xra] \
-        [resistor_length interp.spice interp xrb]]
-    grid_up [expr {[resistor_top $longest] + 0.6 + 0.385}] 0.01
-}
-
 # the kit's generator draws the body 0.16 short of l, and extraction adds it back
-proc draw_resistor {x length} {
-    set body [on_grid [expr {$length - 0.16}]]
-    set bottom $::resistor_bottom
-    set body_bottom [expr {$bottom + $::resistor_head}]
-    set body_top [expr {$body_bottom + $body}]
-    set top [expr {$body_top + $::resistor_head}]
-    set left [expr {$x - $::resistor_width / 2.0}]
-    set right [expr {$x + $::resistor_width / 2.0}]
-    rect xpolycontact $left $bottom $right $body_bottom
-    rect ppolyres $left $body_bottom $right $body_top
-    rect xpolycontact $left $body_top $right $top
-    foreach {from to} [list $bottom $body_bottom $body_top $top] {
-        rect viali [expr {$x - 0.095}] [expr {$from + 0.085}] [expr {$x + 0.095}] [expr {$to - 0.085}]
-        rect metal1 [expr {$x - 0.125}] [expr {$from + 0.025}] [expr {$x + 0.125}] [expr {$to - 0.025}]
+proc draw_resistor {left bottom length} {
+    set top [expr {$bottom + $::resistor_width}]
+    set middle [expr {$bottom + $::resistor_width / 2.0}]
+    set body_left [expr {$left + $::resistor_head}]
+    set body_right [expr {$body_left + [on_grid [expr {$length - 0.16}]]}]
+    set right [expr {$body_right + $::resistor_head}]
+    rect xpolycontact $left $bottom $body_left $top
+    rect ppolyres $body_left $bottom $body_right $top
+    rect xpolycontact $body_right $bottom $right $top
+    foreach {from to} [list $left $body_left $body_right $right] {
+        rect viali [expr {$from + 0.085}] [expr {$middle - 0.095}] [expr {$to - 0.085}] [expr {$middle + 0.095}]
+        rect metal1 [expr {$from + 0.025}] [expr {$middle - 0.125}] [expr {$to - 0.025}] [expr {$middle + 0.125}]
     }
-    return [list [expr {$bottom + 0.025}] [expr {$top - 0.025}]]
+    return [list $left $right]
 }
 
-proc resistor_row_rail {width height} {
-    tap_rail psubstratepdiff psubstratepcontact $width \
-        [expr {$height - $::rail_width}] [expr {$height - 0.385}] 0
+# vss rail with its tap strip against the top or bottom edge. The two sub-rows
+# meet with their strips back to back, so each puts contacts on the left half of
+# its strip only: the interps sit half a cell over, and no contact then faces
+# another across the shared edge.
+proc band_rail {width height edge} {
+    if {$edge eq "top"} {
+        set rail [expr {$height - $::rail_width}]
+        set strip [expr {$height - $::band_tap}]
+    } else {
+        set rail 0
+        set strip 0
+    }
+    set cut [expr {$strip + ($::band_tap - 0.17) / 2.0}]
+    rect metal1 0 $rail $width [expr {$rail + $::rail_width}]
+    rect psubstratepdiff 0 $strip $width [expr {$strip + $::band_tap}]
+    rect locali 0 $strip $width [expr {$strip + $::band_tap}]
+    foreach layer {psubstratepcontact viali} {
+        rect $layer 0.12 $cut [expr {$width / 2.0 - 0.12}] [expr {$cut + 0.17}]
+    }
 }
 
-# metal1 lead from the bar or stub up to a head
-proc bottom_lead {x head_bottom} {
-    rect metal1 [expr {$x - 0.125}] $::bar_bottom [expr {$x + 0.125}] [expr {$head_bottom + 0.3}]
+# via from a head up to metal2, or on to metal3
+proc head_via {x y {top metal2}} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$top eq "metal2"} {
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+        return
+    }
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
-proc via_up {x y height} {
-    rect metal1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 0.3}]
-    rect via1 [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.28}]
-    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $height
+# the via on a head nearest to x
+proc via_on_head {left x} {
+    set low [expr {$left + $::head_via}]
+    set high [expr {$left + $::resistor_head - $::head_via}]
+    expr {min(max($x, $low), $high)}
+}
+
+proc wire {layer x1 x2 y half} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }

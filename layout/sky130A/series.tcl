@@ -2,24 +2,29 @@ source [file join [file dirname [info script]] common.tcl]
 
 build series {
     set ports [expect_ports series.spice series {a b vss}]
-    set width $series_width
-    set height [resistor_row_height]
+    set length [resistor_length series.spice series xr]
+    set width [line_cell_width]
+    set height [series_height]
     set middle [expr {$width / 2.0}]
+    set code [expr {$middle - 2.0}]
+    set y [expr {$series_bottom + $resistor_width / 2.0}]
 
-    resistor_row_rail $width $height
-    lassign [draw_resistor $middle [resistor_length series.spice series xr]] head_bottom head_top
+    band_rail $width $height top
+    lassign [draw_resistor $rpm_margin $series_bottom $length] left right
 
-    # bar and pin a down to the tap below
-    rect metal1 0 $bar_bottom $width $bar_top
-    bottom_lead $middle $head_bottom
-    rect via1 [expr {$middle - 0.13}] [expr {$bar_bottom + 0.02}] [expr {$middle + 0.13}] [expr {$bar_top - 0.02}]
-    rect metal2 [expr {$middle - 0.16}] 0 [expr {$middle + 0.16}] $bar_top
+    # b from the left head to the code route
+    set x [via_on_head $left $code]
+    head_via $x $y metal3
+    wire metal3 $x $code $y 0.165
 
-    via_up $middle [expr {$head_top - 0.3}] $height
+    # a from the right head to the tap line
+    set x [via_on_head [expr {$right - $resistor_head}] $middle]
+    head_via $x $y
+    wire metal2 $x $middle $y 0.15
 
     set shapes [dict create \
-        a   [list metal2 [expr {$middle - 0.16}] 0 [expr {$middle + 0.16}] $bar_top] \
-        b   [list metal2 [expr {$middle - 0.16}] [expr {$height - 0.32}] [expr {$middle + 0.16}] $height] \
+        a   [list metal2 [expr {$middle - 0.16}] 0 [expr {$middle + 0.16}] $height] \
+        b   [list metal3 [expr {$code - 0.15}] 0 [expr {$code + 0.15}] $y] \
         vss [list metal1 0 [expr {$height - $rail_width}] $width $height]]
     foreach port $ports {
         pin $port {*}[dict get $shapes $port]

@@ -283,6 +283,23 @@ build shifter {
     li_column [drawn xln left] [drawn xln bottom] [drawn xnn top]
     track $vss_track [list [drawn xno right] [drawn xnp left] [drawn xnn right]]
 
+    # a tap in the nmos band between the two wells, on the vss track: in the line the
+    # wells of abutting shifters close into strips, which the latch-up reach of the
+    # taps on the rails does not cross (LU.2)
+    set band_tap_right [expr {[drawn xno left] - $stripe / 2.0 - 0.4}]
+    if {$band_tap_right - $edge_margin < 0.7} {
+        error [format "the vdd-side row leaves %.3f um left of xno for the band tap, which needs 0.7 um" \
+            [expr {$band_tap_right - $edge_margin}]]
+    }
+    set tap_bottom [expr {$vss_track - 0.145}]
+    rect psubstratepdiff $edge_margin $tap_bottom $band_tap_right [expr {$tap_bottom + 0.29}]
+    rect locali $edge_margin [expr {$tap_bottom - 0.02}] $band_tap_right [expr {$tap_bottom + 0.31}]
+    foreach layer {psubstratepcontact viali} {
+        rect $layer [expr {$edge_margin + 0.12}] [expr {$tap_bottom + 0.06}] \
+            [expr {$band_tap_right - 0.12}] [expr {$tap_bottom + 0.23}]
+    }
+    rect metal1 $edge_margin [expr {$vss_track - 0.13}] [drawn xno right] [expr {$vss_track + 0.13}]
+
     # highn on the first contact row and highp on the second, each beside the
     # contact of lowp or lown, which go up in metal2
     track $low_a [list $buffer_x $cross_p_x [drawn xln left]]

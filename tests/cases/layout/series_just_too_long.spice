@@ -1,0 +1,4 @@
+* series: half a pair resistor, ahead of every even code
+.subckt series a b vss
+xr a b vss sky130_fd_pr__res_high_po_0p35 l=10
+.ends
