@@ -624,6 +624,12 @@ star of their resistors turns into a mesh of no more resistors (exact at DC), an
 removed point moves to its neighbour of least resistance. The same script with no resistive nets writes
 the capacitance-only netlist ``line.c.spice``.
 
+One 10 ns transient of the extracted line at tt (VCTRL 1.2 V, CLKREF at 250 MHz, one thread, run by hand
+on 2026-12-22 on the netlists of the table below) took 910 s with resistance and 303 s with capacitance
+only. Code 64 followed code 0 by 4.809 ns with resistance and by 4.425 ns without, so the wire resistance
+of the rails slows the line by 9 % at the same VCTRL. The same run on the netlist before the reduction
+(80,572 resistors) took 955 s and gave code 0 and code 64 crossings within 0.01 ps of the reduced one.
+
 Results of the master line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

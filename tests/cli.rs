@@ -843,10 +843,8 @@ fn good_line() -> &'static [(&'static str, Vec<u8>)] {
     })
 }
 
-/// Runs a tile that must be refused, first into an output folder without line files and then,
-/// where the folder exists, over the files of a good run. Neither run may change a file.
-fn tile_refused(folder: &Path, args: &[&str]) -> String {
-    assert!(line_files(folder).is_empty(), "{args:?}");
+/// one refused run: exit 1 and every file of the folder as it was; gives the message
+fn refused_unchanged(folder: &Path, args: &[&str]) -> String {
     let before = contents(folder);
     let output = kitlock(folder, args);
     assert_eq!(
@@ -855,9 +853,16 @@ fn tile_refused(folder: &Path, args: &[&str]) -> String {
         "{args:?}: {}",
         stderr(&output)
     );
-    assert!(line_files(folder).is_empty(), "{args:?}");
     assert_eq!(contents(folder), before, "{args:?}");
-    let message = stderr(&output);
+    stderr(&output)
+}
+
+/// Runs a tile that must be refused, first into an output folder without line files and then,
+/// where the folder exists, over the files of a good run. Neither run may change a file.
+fn tile_refused(folder: &Path, args: &[&str]) -> String {
+    assert!(line_files(folder).is_empty(), "{args:?}");
+    let message = refused_unchanged(folder, args);
+    assert!(line_files(folder).is_empty(), "{args:?}");
 
     let position = args.iter().position(|arg| *arg == "-o").unwrap();
     let out = folder.join(args[position + 1]);
@@ -865,16 +870,7 @@ fn tile_refused(folder: &Path, args: &[&str]) -> String {
         for (name, bytes) in good_line() {
             fs::write(out.join(name), bytes).unwrap();
         }
-        let before = contents(folder);
-        let output = kitlock(folder, args);
-        assert_eq!(
-            output.status.code(),
-            Some(1),
-            "{args:?}: {}",
-            stderr(&output)
-        );
-        assert_eq!(stderr(&output), message, "{args:?}");
-        assert_eq!(contents(folder), before, "{args:?}");
+        assert_eq!(refused_unchanged(folder, args), message, "{args:?}");
         for name in LINE_FILES {
             fs::remove_file(out.join(name)).unwrap();
         }
