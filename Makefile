@@ -10,7 +10,10 @@ JOBS ?= $(shell nproc)
 KITLOCK := target/release/kitlock
 
 LINE := --stages 32 --interp 2 --dummies 2
-PEX_NETS := vctrl vss startstop rstn clkref code0 code64
+# every shifter output gets its wire resistance too, so that codes 0 and 64 are no different
+# from the rest; s2 and s66 are code0 and code64 in this line
+SHIFTED := $(filter-out s2 s66,$(addprefix s,$(shell seq 0 70)))
+PEX_NETS := vctrl vss startstop rstn clkref code0 code64 $(SHIFTED)
 
 .PHONY: all layout line size check test clean kit views
 
@@ -25,17 +28,18 @@ line: $(BUILD)/line.pex.spice $(BUILD)/line.c.spice
 $(BUILD)/line.gds $(BUILD)/line.spice $(BUILD)/line.lef &: $(KITLOCK) $(LEAF_GDS) kits/$(KIT).toml
 	$(KITLOCK) tile $(LINE) -o $(BUILD)
 
-# extract NETS LOG: the line with wire resistance on NETS
+# extract NETS LOG PROBES: the line with wire resistance on NETS
 define extract
 EXTRACT_GDS=$(BUILD)/line.gds EXTRACT_CELL=line EXTRACT_SCHEMATIC=$(BUILD)/line.spice \
-EXTRACT_NETS="$(1)" EXTRACT_OUT=$@ \
+EXTRACT_NETS="$(1)" EXTRACT_PROBES="$(3)" EXTRACT_OUT=$@ \
 magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130A/line_extract.tcl < /dev/null > $(2) 2>&1 \
 || (tail -20 $(2); exit 1)
 @grep "^extract:" $(2)
 endef
 
+# the vctrl point at each tap driver is named vctrl_t<N> for the line bench's drop
 $(BUILD)/line.pex.spice: $(BUILD)/line.gds layout/sky130A/line_extract.tcl layout/sky130A/network.tcl
-	$(call extract,$(PEX_NETS),$(BUILD)/line.pex.log)
+	$(call extract,$(PEX_NETS),$(BUILD)/line.pex.log,vctrl:t)
 
 $(BUILD)/line.c.spice: $(BUILD)/line.gds layout/sky130A/line_extract.tcl layout/sky130A/network.tcl
 	$(call extract,,$(BUILD)/line.c.log)

@@ -29,7 +29,8 @@ All line cells run from VCTRL and carry only loads that repeat every period.
      - Two equal res_high_po resistors of about 10 kOhm in series, midpoint on mid.
    * - series
      - a b vss
-     - One res_high_po resistor of half a pair resistor, with the same width and orientation.
+     - One res_high_po resistor with the same width and orientation as a pair resistor, trimmed so
+       that the odd codes cross centred (l = 5.95 um).
    * - splitter
      - clkref outp outn vctrl vss
      - Two inverters on VCTRL that turn CLKREF into a pair, and a stage that brings the pair into step.
@@ -40,10 +41,12 @@ The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the 
 ``doc/size.rst``. The cells are redrawn to it once the line bench has settled the code load and the series
 resistor.
 
-With the kit's model at tt, a pair resistor (l = 9.75 um) is 10.66 kOhm and a series resistor (l = 4.39 um)
+With the kit's model at tt, a pair resistor (l = 9.75 um) is 10.66 kOhm and a resistor of l = 4.39 um
 is 5.33 kOhm, from an ngspice operating point of the two devices run on 2026-12-21. The hand calculation from the model's sheet
-and head resistance gives 10.65 and 5.31 kOhm. The series resistor is therefore half a pair resistor
-within 0.1 %, so every code node sees the same source resistance.
+and head resistance gives 10.65 and 5.31 kOhm. A series resistor of 4.39 um is therefore half a pair
+resistor within 0.1 %, so every code node would see the same source resistance. With the shifter's input as
+the code load, that left the odd codes about 0.23 LSB late, and the series resistor is lengthened to
+5.95 um (about 6.9 kOhm at tt from the same two points) to centre them (see the line bench).
 
 The tap driver is an inverter on VCTRL, so code 2k is the inverted tap k. Its NMOS is drawn longer than the
 minimum to keep the falling edge at least twice the tap spacing at ss_cold, where the NMOS is strongest.
@@ -568,7 +571,7 @@ and LEF are committed in ``views/sky130A/`` and held equal to the rebuilt ones b
      - metal1, left edge
      - clears every sampler
    * - code0, code64
-     - metal3, left and right edges
+     - metal3, over the shifters of codes 0 and 64
      - shifter outputs of codes 0 and 64, for the phase detector
    * - hit0 to hit63
      - metal2, bottom edge
@@ -617,8 +620,11 @@ Extraction
 The line is signed off on its own extraction (``layout/sky130A/line_extract.tcl``, run by ``make line``).
 Magic flattens the line, keeping only the top cell's labels, since like-named leaf labels would join
 nets, and extracts it with coupling capacitance. ``extresist`` then adds wire resistance on the nets that
-span the line: VCTRL with its feed points, VSS, STARTSTOP, RSTN, CLKREF, code0 and code64. Every other net
-has capacitance only. Magic's networks keep a point at every contact, which gives 80,572 resistors, most
+span the line: VCTRL with its feed points, VSS, STARTSTOP, RSTN, CLKREF, and the output of every shifter
+(code0, code64 and the inner nets s<N>), so that every code sees the same resistance behind its shifter.
+Every other net has capacitance only. Codes 0 and 64 end on metal3 pins over their shifters, because a
+route to the edge of the line loaded those two shifters alone (it moved code 0 by 79 ps and code 64 by
+265 ps in the first run of the line bench). Magic's networks keep a point at every contact, which gives 80,572 resistors, most
 of them in the tap strips of the VSS and VCTRL rails. Inner points of a network are removed where the
 star of their resistors turns into a mesh of no more resistors (exact at DC), and the capacitance of a
 removed point moves to its neighbour of least resistance. The same script with no resistive nets writes
@@ -634,7 +640,9 @@ Results of the master line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From ``make line`` and ``signoff run signoff/tof64_sky130.toml`` on 2026-12-22, on the working tree that
-became the commit closing the tiling issue:
+became the commit closing the tiling issue (7f3a6ed, resistance on seven nets and codes 0 and 64 routed
+to the edges; the pins over the shifters and the resistance on every shifter output came with the line
+bench and give 3,818 fF and 72,890 resistors):
 
 .. list-table::
    :header-rows: 1
@@ -684,6 +692,130 @@ Folding a pair and a series resistor into one row does not fit, because 9.75 and
 are longer than a dcell. The end pairs of finding 26 add one pair and three series resistors to the plan's
 count. The drawn stage cells are smaller than the plan's row, which leaves the three rows at 13,373 um2
 against 13,500 um2.
+
+Line bench
+~~~~~~~~~~
+
+``benches/line.sp`` runs the extracted line (``line.pex.spice``) without mismatch. CLKREF starts high,
+and its falling edge sends one rising edge down the line, so that every code crosses once. A secant
+search on VCTRL, starting from the lock voltage that kitlock size predicts for the corner and from the
+slope of its 100 ps and 150 ps points, looks for a line delay D (code 64 less code 0) of one period, one
+transient a step. It ends when D is within 0.5 ps of 4 ns or the next step is under 0.2 mV. The bench
+then runs once more at lock with CLKREF running, for the VCTRL drop, and once 100 mV above lock.
+
+The runs at lock and 100 mV above write the 65 code crossings to a file, and ``kitlock figures`` turns
+each into figures in the bench's post step (``benches/line_figures.sh``), with the code times rescaled so
+that D equals one period. Code widths, DNL and INL follow the definitions of the plan, with W_63 taken
+across the period boundary. Both bias points print under the same names, so every row holds at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - line_dnl
+     - max_dnl_lsb
+     - at most 0.5 LSB
+   * - line_even_odd
+     - even_odd_lsb
+     - at most 0.1 LSB
+   * - line_vctrl_drop
+     - vctrl_drop_mv, the largest mean of VCTRL at the port less VCTRL at a cell's tap driver over one
+       period
+     - at most 1 mV
+
+The series resistor is trimmed on the alternation of the line itself. One transient each of the
+capacitance-only extraction (``line.c.spice``) at the three corners, at the lock voltages of the bench's
+first run (1.265, 1.438 and 1.081 V), with the series resistors of the netlist set to three lengths,
+gave these signed alternations (half the mean DNL of the even codes less that of the odd codes; positive
+means that the odd codes are late). The runs were made outside CI on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series resistor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 4.39 um (half a pair)
+     - +0.229 LSB
+     - +0.220 LSB
+     - +0.238 LSB
+   * - 6.5 um
+     - -0.084 LSB
+     - -0.106 LSB
+     - -0.058 LSB
+   * - 7.7 um
+     - -0.264 LSB
+     - -0.293 LSB
+     - -0.229 LSB
+
+The alternation falls linearly, by 0.14 to 0.15 LSB a micrometre, and crosses zero at 5.94 (tt), 5.82
+(ss_cold) and 6.09 um (ff_hot). 5.95 um balances ss_cold against ff_hot at about 0.02 LSB on this netlist.
+The code load stays the shifter's input as drawn. The bench's figures below are the check of that choice
+on the extraction with resistance, at both bias points.
+
+With the 5.95 um series resistor, the bench's crossings from a sign-off run of the spec group on
+2026-12-22 (the working tree of this change; the run was stopped before ss_cold's run 100 mV above lock,
+and before the post step, so ``kitlock figures --rescale`` was run by hand on the crossing files it had
+written) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bias point
+     - max_dnl_lsb
+     - even_odd_lsb
+     - w0_lsb
+     - w63_lsb
+     - ms_inl_lsb2
+   * - tt, lock
+     - 0.116
+     - 0.007
+     - 0.884
+     - 1.021
+     - 0.020
+   * - tt, lock + 100 mV
+     - 0.131
+     - 0.016
+     - 0.869
+     - 1.075
+     - 0.017
+   * - ss_cold, lock
+     - 0.178
+     - 0.013
+     - 0.822
+     - 1.092
+     - 0.034
+   * - ff_hot, lock
+     - 0.080
+     - 0.027
+     - 0.920
+     - 0.981
+     - 0.014
+   * - ff_hot, lock + 100 mV
+     - 0.085
+     - 0.004
+     - 0.915
+     - 1.021
+     - 0.012
+
+100 mV above lock the line ran at D = 3.26 ns (tt) and 3.31 ns (ff_hot) before the rescaling. The
+largest DNL is that of code 0 at every point. The first run of the bench, with half a pair resistor and with
+resistance on the outputs of codes 0 and 64 alone, gave max_dnl_lsb of 0.26 to 0.81 and even_odd_lsb of
+0.185 to 0.236 over the three corners and both points. Resistance on those two outputs alone left codes 0
+and 64 about 30 ps late against a capacitance-only run, so every shifter output now has its wire
+resistance in the extraction.
+
+A run of the drop part alone at tt (VCTRL 1.2652 V, CLKREF running, outside CI on 2026-12-22) gave 2.25
+to 3.19 mV over the 36 cells, against 1 mV, so line_vctrl_drop is on the pending list. The point is the
+tap driver's source terminal, so the figure holds the drop across that driver's own contacts, which is
+about the same at every cell; a probe on the VCTRL rail beside each stage would separate the two.
+
+The extraction names the VCTRL point at each cell's tap driver ``vctrl_t<N>`` (``EXTRACT_PROBES``), so the
+bench can reach it. The drop is taken from the port, whose label sits at the middle of the metal5 strap, so it is
+an upper bound of the drop from the nearest feed point.
 
 Cells not built yet
 -------------------

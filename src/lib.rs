@@ -1,6 +1,7 @@
 use std::path::PathBuf;
 
 pub mod codetime;
+pub mod figures;
 pub mod kit;
 pub mod ngspice;
 pub mod runtimes;

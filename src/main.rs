@@ -5,7 +5,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use kitlock::tile::{self, TileArgs};
-use kitlock::{codetime, runtimes, sizing, SizeArgs};
+use kitlock::{codetime, figures, runtimes, sizing, SizeArgs};
 
 #[derive(Parser)]
 #[command(
@@ -70,6 +70,14 @@ enum Command {
         /// kit name [default: the output folder's name]
         #[arg(long)]
         kit: Option<String>,
+    },
+    /// print the line figures from the crossing times of the line bench
+    Figures {
+        /// crossing times as the line bench writes them
+        file: PathBuf,
+        /// rescale the code times to a line delay of one period first
+        #[arg(long)]
+        rescale: bool,
     },
     /// print the wall time and core-minutes of every bench and corner of a sign-off run
     Runtimes {
@@ -139,6 +147,10 @@ fn run(cli: Cli) -> Result<()> {
             kit,
             root: std::env::current_dir()?,
         }),
+        Command::Figures { file, rescale } => {
+            print!("{}", figures::run(&file, rescale)?);
+            Ok(())
+        }
         Command::Runtimes { results } => {
             print!("{}", runtimes::report(&results)?);
             Ok(())

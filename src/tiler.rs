@@ -542,8 +542,9 @@ pub fn tile(line: &LineShape, facts: &TileFacts, leaves: &Leaves) -> Result<Draw
         }
     }
 
-    // first and last code leave on metal3 towards their ends of the line, from the widest
-    // piece of the shifter's output, which lies above the vdd stacks' metal3 by its spacing
+    // first and last code come up to a metal3 pin over the widest piece of their shifter's
+    // output. A route to the edge of the line would load those two shifters alone, which
+    // moved code 0 by 79 ps and code 64 by 265 ps in the first line bench.
     let metal3_pad = painter.pad(2, cut2 + 2 * nm(via2.above_um));
     let strip = shifter
         .connected(painter.layer(1), output)
@@ -554,7 +555,7 @@ pub fn tile(line: &LineShape, facts: &TileFacts, leaves: &Leaves) -> Result<Draw
     if strip.width() < enclosure || strip.height() < cut2 + 2 * nm(0.04) {
         bail!("leaf shifter: its out metal2 has no piece wide enough for a via2");
     }
-    for (code, towards_left) in [(0, true), (line.codes(), false)] {
+    for code in [0, line.codes()] {
         let node = line.first_code_node() + code;
         let x = columns[node] + strip.centre_x();
         let y = y_shifter + strip.centre_y();
@@ -571,19 +572,10 @@ pub fn tile(line: &LineShape, facts: &TileFacts, leaves: &Leaves) -> Result<Draw
                 y_shifter + strip.y2,
             ),
         );
-        let route = if towards_left {
-            Rect::new(0, y - track / 2, x + metal3_pad / 2, y + track / 2)
-        } else {
-            Rect::new(x - metal3_pad / 2, y - track / 2, right, y + track / 2)
-        };
-        painter.clear(2, route, &[], &format!("code{code} route"))?;
-        painter.paint(2, route);
-        let end = if towards_left {
-            Rect::new(0, route.y1, track, route.y2)
-        } else {
-            Rect::new(right - track, route.y1, right, route.y2)
-        };
-        painter.port(2, &format!("code{code}"), vec![end]);
+        let pad = Rect::centred(x, y, metal3_pad, metal3_pad);
+        painter.clear(2, pad, &[], &format!("code{code} pin"))?;
+        painter.paint(2, pad);
+        painter.port(2, &format!("code{code}"), vec![pad]);
     }
 
     // hits leave at the bottom; dummy samplers hold d at vss

@@ -1159,3 +1159,106 @@ fn tile_garbled_schematic_is_refused() {
         )
     );
 }
+
+fn figures_case(name: &str) -> String {
+    project()
+        .join("tests/cases/figures")
+        .join(name)
+        .display()
+        .to_string()
+}
+
+#[test]
+fn figures_of_a_good_line() {
+    let folder = scratch("figures_good");
+    let output = kitlock(&folder, &["figures", &figures_case("good.txt")]);
+    assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    assert_eq!(stderr(&output), "");
+    assert_eq!(
+        stdout(&output),
+        "d_ns = 4.016000\n\
+         d_error_ps = 16.000000\n\
+         max_dnl_lsb = 0.320000\n\
+         even_odd_lsb = 0.003750\n\
+         w0_lsb = 1.000000\n\
+         w63_lsb = 1.000000\n\
+         ms_inl_lsb2 = 0.002225\n\
+         max_inl_lsb = 0.320000\n"
+    );
+}
+
+#[test]
+fn figures_of_a_fast_line_with_and_without_rescaling() {
+    let folder = scratch("figures_fast");
+    let case = figures_case("fast_line.txt");
+
+    let output = kitlock(&folder, &["figures", &case]);
+    assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    assert_eq!(
+        stdout(&output),
+        "d_ns = 3.600000\n\
+         d_error_ps = -400.000000\n\
+         max_dnl_lsb = 6.300000\n\
+         even_odd_lsb = 0.100000\n\
+         w0_lsb = 0.900000\n\
+         w63_lsb = 7.300000\n\
+         ms_inl_lsb2 = 13.975000\n\
+         max_inl_lsb = 6.400000\n"
+    );
+
+    let output = kitlock(&folder, &["figures", &case, "--rescale"]);
+    assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    assert_eq!(
+        stdout(&output),
+        "d_ns = 3.600000\n\
+         d_error_ps = -400.000000\n\
+         max_dnl_lsb = 0.000000\n\
+         even_odd_lsb = 0.000000\n\
+         w0_lsb = 1.000000\n\
+         w63_lsb = 1.000000\n\
+         ms_inl_lsb2 = 0.000000\n\
+         max_inl_lsb = 0.000000\n"
+    );
+}
+
+#[test]
+fn figures_of_a_bad_file_are_refused() {
+    let folder = scratch("figures_refused");
+    let missing = folder.join("crossings.txt").display().to_string();
+    for (case, message) in [
+        (missing.clone(), format!("{missing}: cannot read")),
+        (
+            figures_case("no_code_64.txt"),
+            "code 64 has no record".to_string(),
+        ),
+        (
+            figures_case("no_tap_32.txt"),
+            "tap 32 has no record".to_string(),
+        ),
+        (
+            figures_case("garbled_number.txt"),
+            "line 20: 1.006250e-O8 is not a number".to_string(),
+        ),
+        (
+            figures_case("unknown_record.txt"),
+            "line 72: unknown record cross".to_string(),
+        ),
+        (
+            figures_case("repeated_code.txt"),
+            "line 24: code 21 was already given on line 23".to_string(),
+        ),
+    ] {
+        for args in [vec!["figures", &case], vec!["figures", &case, "--rescale"]] {
+            let output = kitlock(&folder, &args);
+            assert_eq!(output.status.code(), Some(1), "{case}: {}", stderr(&output));
+            assert_eq!(stdout(&output), "", "{case}");
+            assert!(
+                stderr(&output).starts_with(&format!("kitlock: {case}: "))
+                    && stderr(&output).contains(&message),
+                "{case}: {}",
+                stderr(&output)
+            );
+        }
+    }
+    assert!(files_under(&folder).is_empty());
+}

@@ -62,11 +62,14 @@ run missing_layout refused "cannot read the layout" EXTRACT_GDS="$scratch/none.g
     EXTRACT_SCHEMATIC="$root/schematics/sky130A/series.spice" EXTRACT_NETS=""
 run other_cell refused "has no cell series" EXTRACT_GDS="$build/interp.gds" EXTRACT_CELL=series \
     EXTRACT_SCHEMATIC="$root/schematics/sky130A/series.spice" EXTRACT_NETS=""
-run net_not_a_port refused "the net vctrl of EXTRACT_NETS is not a port" "${series[@]}" EXTRACT_NETS="vctrl"
+run net_not_in_layout refused "the net vctrl got no resistor" "${series[@]}" EXTRACT_NETS="vctrl"
 run schematic_cut_short refused "has no .ends" EXTRACT_GDS="$build/series.gds" \
     EXTRACT_CELL=series EXTRACT_SCHEMATIC="$root/tests/cases/extract/cut_short.spice" EXTRACT_NETS=""
 run port_parameter refused "no plain port list" EXTRACT_GDS="$build/series.gds" EXTRACT_CELL=series \
     EXTRACT_SCHEMATIC="$root/tests/cases/extract/port_parameter.spice" EXTRACT_NETS=""
+run probe_garbled refused "cannot read the probe a-b" "${series[@]}" EXTRACT_NETS="a" EXTRACT_PROBES="a-b"
+run probe_not_resistive refused "the probe net b is not one of EXTRACT_NETS" "${series[@]}" EXTRACT_NETS="a" EXTRACT_PROBES="b:t"
+run probe_finds_nothing refused "the probe a:t found no device between a and a net t<N>" "${series[@]}" EXTRACT_NETS="a" EXTRACT_PROBES="a:t"
 
 echo "extract cases: $passed passed, $failed failed"
 [ $failed -eq 0 ] && [ $passed -gt 0 ]

@@ -1,6 +1,7 @@
 # magic -dnull -noconsole -rcfile sky130A.magicrc line_extract.tcl, with
 #   EXTRACT_GDS EXTRACT_CELL EXTRACT_SCHEMATIC EXTRACT_OUT, and EXTRACT_NETS naming the nets
-#   that get wire resistance (empty: capacitance only)
+#   that get wire resistance (empty: capacitance only), and optionally EXTRACT_PROBES
+#   (NET:PREFIX, see below)
 
 set resist_tolerance 10
 source [file join [file dirname [info script]] common.tcl]
@@ -47,6 +48,13 @@ proc subckt_ports {path cell} {
     error "$path has no .subckt $cell"
 }
 
+proc out {name} {
+    if {[dict exists $::renamed $name]} {
+        return [dict get $::renamed $name]
+    }
+    return $name
+}
+
 proc extract_line {} {
     set gds [readable [setting EXTRACT_GDS] layout]
     set cell [setting EXTRACT_CELL]
@@ -61,11 +69,6 @@ proc extract_line {} {
     }
     file delete -force $out
     set ports [subckt_ports $schematic $cell]
-    foreach net $nets {
-        if {[lsearch -exact $ports $net] < 0} {
-            error "the net $net of EXTRACT_NETS is not a port of $cell"
-        }
-    }
 
     set work $out.work
     file delete -force $work
@@ -170,8 +173,8 @@ proc extract_line {} {
 
     # every device terminal and port stays; inner points of the networks go where they can
     set kept [dict create]
-    foreach port $ports {
-        dict set kept $port 1
+    foreach name [concat $ports $nets] {
+        dict set kept $name 1
     }
     foreach device $devices {
         foreach word $device {
@@ -194,13 +197,46 @@ proc extract_line {} {
         }
     }
 
+    # probe points NET:PREFIX name the piece of NET at each device that also touches a net
+    # PREFIX<N>, as NET_PREFIX<N>, so that a bench can reach it
+    set ::renamed [dict create]
+    set taken [dict create]
+    foreach probe [regexp -all -inline {\S+} [expr {[info exists ::env(EXTRACT_PROBES)] ? $::env(EXTRACT_PROBES) : ""}]] {
+        if {![regexp {^([a-z0-9_]+):([a-z_]+)$} $probe -> net prefix]} {
+            error "cannot read the probe $probe; write NET:PREFIX"
+        }
+        if {[lsearch -exact $nets $net] < 0} {
+            error "the probe net $net is not one of EXTRACT_NETS"
+        }
+        set count 0
+        foreach device $devices {
+            set piece ""
+            set index ""
+            foreach word $device {
+                if {$piece eq "" && [string match $net.* $word]} {
+                    set piece $word
+                }
+                regexp "^${prefix}(\\d+)\$" $word -> index
+            }
+            set name ${net}_$prefix$index
+            if {$piece ne "" && $index ne "" && ![dict exists $::renamed $piece] && ![dict exists $taken $name]} {
+                dict set ::renamed $piece $name
+                dict set taken $name 1
+                incr count
+            }
+        }
+        if {!$count} {
+            error "the probe $probe found no device between $net and a net $prefix<N>"
+        }
+    }
+
     # resistors once, capacitors merged by pair
     set lines {}
     set count 0
     dict for {a links} $::adjacent {
         dict for {b g} $links {
             if {[string compare $a $b] < 0} {
-                lappend lines [format "R%d %s %s %.6g" $count $a $b [expr {1.0 / $g}]]
+                lappend lines [format "R%d %s %s %.6g" $count [out $a] [out $b] [expr {1.0 / $g}]]
                 incr count
             }
         }
@@ -222,14 +258,14 @@ proc extract_line {} {
     set count 0
     set farads 0.0
     dict for {key value} $merged {
-        lappend lines [format "C%d %s %s %.6gf" $count {*}$key [expr {$value * 1e15}]]
+        lappend lines [format "C%d %s %s %.6gf" $count [out [lindex $key 0]] [out [lindex $key 1]] [expr {$value * 1e15}]]
         set farads [expr {$farads + $value}]
         incr count
     }
     set capacitor_count $count
     set device_count 0
     foreach device $devices {
-        lappend lines "X$device_count [join $device]"
+        lappend lines "X$device_count [join [lmap word $device {out $word}]]"
         incr device_count
     }
 

@@ -29,6 +29,7 @@ kitlock's own commands:
 |---|---|
 | `kitlock size --kit sky130A\|ihp-sg13g2 --spec specs/tof64.toml [--out DIR] [--jobs N]` | sizes the line, its drivers, resistors, pump, filter and regulator gain, with predictions checked against ngspice |
 | `kitlock tile --stages 32 --interp 2 --dummies 2 -o build/sky130A` | writes the master line's netlist, layout and LEF (`line.spice`, `line.gds`, `line.lef`) from the leaf schematics and leaf GDS in that folder |
+| `kitlock figures FILE [--rescale]` | code widths, DNL, INL, the even-odd alternation and the line delay from the crossing times that the line bench writes (the bench's post step) |
 | `kitlock time --count N --lsb-ps X` or `--period-ns T --stages S [--interpolation I]` | converts a thermometer count into time |
 | `kitlock runtimes build/signoff/tof64_sky130` | wall time and core-minutes of every bench and corner, read from sign-off's run folders |
 
