@@ -756,10 +756,7 @@ The alternation falls linearly, by 0.14 to 0.15 LSB a micrometre, and crosses ze
 The code load stays the shifter's input as drawn. The bench's figures below are the check of that choice
 on the extraction with resistance, at both bias points.
 
-With the 5.95 um series resistor, the bench's crossings from a sign-off run of the spec group on
-2026-12-22 (the working tree of this change; the run was stopped before ss_cold's run 100 mV above lock,
-and before the post step, so ``kitlock figures --rescale`` was run by hand on the crossing files it had
-written) gave:
+With the 5.95 um series resistor, the CI run of c340c5a gave (16 to 17 core-minutes a corner):
 
 .. list-table::
    :header-rows: 1
@@ -788,6 +785,12 @@ written) gave:
      - 0.822
      - 1.092
      - 0.034
+   * - ss_cold, lock + 100 mV
+     - 0.145
+     - 0.030
+     - 0.855
+     - 1.100
+     - 0.027
    * - ff_hot, lock
      - 0.080
      - 0.027
@@ -801,15 +804,17 @@ written) gave:
      - 1.021
      - 0.012
 
-100 mV above lock the line ran at D = 3.26 ns (tt) and 3.31 ns (ff_hot) before the rescaling. The
+The lock voltages were 1.2652 (tt), 1.4385 (ss_cold) and 1.0811 V (ff_hot). 100 mV above lock the line
+ran at D = 3.26 (tt), 3.24 (ss_cold) and 3.31 ns (ff_hot) before the rescaling. The
 largest DNL is that of code 0 at every point. The first run of the bench, with half a pair resistor and with
 resistance on the outputs of codes 0 and 64 alone, gave max_dnl_lsb of 0.26 to 0.81 and even_odd_lsb of
 0.185 to 0.236 over the three corners and both points. Resistance on those two outputs alone left codes 0
 and 64 about 30 ps late against a capacitance-only run, so every shifter output now has its wire
 resistance in the extraction.
 
-A run of the drop part alone at tt (VCTRL 1.2652 V, CLKREF running, outside CI on 2026-12-22) gave 2.25
-to 3.19 mV over the 36 cells, against 1 mV, so line_vctrl_drop is on the pending list. The point is the
+The CI run of c340c5a gave a largest drop of 3.17 (tt), 3.67 (ss_cold) and 2.73 mV (ff_hot), against
+1 mV, so line_vctrl_drop is on the pending list. A run of the drop part alone at tt (outside CI on
+2026-12-22) gave 2.25 to 3.19 mV over the 36 cells, so the drop is much the same at every cell. The point is the
 tap driver's source terminal, so the figure holds the drop across that driver's own contacts, which is
 about the same at every cell; a probe on the VCTRL rail beside each stage would separate the two.
 
