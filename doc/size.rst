@@ -2,12 +2,12 @@ kitlock size
 ============
 
 ``kitlock size --kit KIT --spec specs/tof64.toml`` sizes the line of tof64 on one kit: the stage and its
-tap drivers, the interpolation and series resistors, the code-node capacitor, the pump current I_CP, the
-filter capacitor C_F, the regulator gain G and its pass device. It predicts what the extracted line will do
-at every corner of the specification and compares each kind of prediction once with a second simulation
-or a hand calculation. Everything it needs comes from ngspice runs on the kit's own models, made by the
-command itself, so that the same command serves both kits. The results go to ``build/KIT/sizing.toml``
-and a short report, ``build/KIT/sizing.txt``, which is also printed.
+tap drivers, the interpolation and series resistors, the pump current I_CP, the filter capacitor C_F, the
+regulator gain G and its pass device. It predicts what the extracted line will do at every corner of the
+specification and compares each kind of prediction once with a second simulation or a hand calculation.
+Everything it needs comes from ngspice runs on the kit's own models, made by the command itself, so that
+the same command serves both kits. The results go to ``build/KIT/sizing.toml`` and a short report,
+``build/KIT/sizing.txt``, which is also printed.
 
 A wrong kit name, a garbled or incomplete specification, an output path that is a file, or any failed
 ngspice run stops the command before it writes either file, and an old pair is removed first. A
@@ -39,11 +39,27 @@ device rating of the line supply, and the figures carried over from the drawn ce
    * - ``devices.ROLE.mismatch``
      - Single-device threshold and current-factor coefficients read from the kit's model files, for the
        hand calculation of the Pelgrom coefficients.
+   * - ``code_load.input``, ``code_load.second``
+     - Widths and lengths of the code load, the shifter's inverter on the code node and the inverter it
+       drives. The sky130 sizes are those of the drawn shifter (``schematics/sky130A/shifter.spice``).
+       No SG13G2 shifter is drawn yet, so that kit carries a planning value, the sky130 widths with the
+       lengths scaled by the ratio of the minimum lengths. Every length must lie between the minimum and
+       twice the minimum, the lengths of the gm/ID tables.
+   * - ``code_load.wiring``
+     - Wiring capacitance on a tap and on the even and odd code nodes behind it, from the
+       capacitance-only extraction of the tiled sky130 line (4.74, 3.66 and 5.62 fF, the same on every
+       node). SG13G2 carries the sky130 values as a planning value.
 
 The specification ``specs/tof64.toml`` gives the reference, the line (stages, interpolation, dummies, pair
 resistor, series ratio), the supply, the three corners, the control range, the loop, the driver rule,
-the code load, the mismatch targets, and the current and area of the parts that size does not size yet,
-taken from the budgets of the plan.
+the mismatch targets, and the current and area of the parts that size does not size yet, taken from the
+budgets of the plan.
+
+The series ratio is the resistance of the series resistor over that of a pair resistor at tt. It carries
+the trim of the line bench, which set the series resistor of the extracted sky130 line to l = 5.95 um
+against 9.75 um for the pair resistor by the worst case over the three corners. An ngspice operating
+point of res_high_po_0p35 at tt and 27 C gives 6.883 and 10.664 kOhm for the two lengths, a ratio of
+0.6455. SG13G2 takes the same ratio.
 
 Runs
 ----
@@ -71,7 +87,7 @@ a log longer than 200,000 lines.
        10 /V.
    * - Passives
      - 3
-     - The kit resistor at three lengths and the MIM capacitor at three sizes, at each passive corner.
+     - The kit resistor at three lengths at each passive corner.
    * - Stage calibration
      - 18
      - Six loaded 12-cell lines (scales 2, 5 and 12 with cross ratios from 0.25 to 1.5 and tap drivers of
@@ -90,12 +106,13 @@ Stage model
 -----------
 
 The loaded line is the line of the dcell bench on a smaller scale: cells of the stage with a tap driver on
-each output, an interpolation pair between adjacent taps, a series resistor ahead of every even code,
-and on every code node the code load of the specification, a minimum inverter on vctrl driving a second
-one beside a MIM capacitor of ``code_load.mim_ff``. Stage widths are multiples of a unit stage (NMOS
-0.5 um, PMOS 1 um, minimum length), with the cross-coupled NMOS a fraction of the stage NMOS. The tap
-driver is a multiple of a unit driver (NMOS 0.42 um at twice the minimum length, PMOS 0.84 um at
-minimum length).
+each output, an interpolation pair between adjacent taps, a series resistor ahead of every even code, and on
+every code node the code load of the kit, an inverter on vctrl driving a second one. Every tap and code node
+also carries the drawn line's wiring capacitance (``code_load.wiring``). Without it, the weakest driver of
+the search switched its taps faster than the driver rule allows (207 ps at ss_cold on sky130), while the
+drawn cells take 404 ps or more in the dcell bench. Stage widths are multiples of a unit stage (NMOS 0.5 um,
+PMOS 1 um, minimum length), with the cross-coupled NMOS a fraction of the stage NMOS. The tap driver is a
+multiple of a unit driver (NMOS 0.42 um at twice the minimum length, PMOS 0.84 um at minimum length).
 
 The model takes device figures from the gm/ID tables: the capacitance C of an output node (gates of the
 next stage, the cross-coupled device and the driver, and the drains on the node), and the effective
@@ -107,9 +124,12 @@ and full drain voltage. The stage delay is
 with Ip, In and Ix the effective currents of pull-up, pull-down and cross-coupled device at vctrl V. The
 third term is the fight of the cross-coupled device against the pull-up. The 10 to 90 % tap edges are a
 driver term (tap node capacitance times V over the driver current) and a term in the stage delay,
-because the pairs tie each tap to neighbours that switch a stage later. The charge a cell draws from vctrl
-in a period is a sum of the switched node charges, the crossover charge of the cross-coupled device and of
-the pull-up, and the tap and code node charges. The coefficients are fitted by least squares on the
+because the pairs tie each tap to neighbours that switch a stage later. The tap node capacitance is that
+of the driver drains, the tap's wiring and two code nodes, each the gate of the code load's first inverter
+(interpolated linearly in length between the two tables) with the mean wiring of an even and an odd code
+node. The charge a cell draws from
+vctrl in a period is a sum of the switched node charges, the crossover charge of the cross-coupled device
+and of the pull-up, and the tap and code node charges. The coefficients are fitted by least squares on the
 relative error over the 54 calibration points.
 
 The extracted delay is the model's delay times ``layout.delay_factor``, and the extracted charge its
@@ -212,8 +232,10 @@ A prediction that was not reached is left out, so a deck that needs it stops on 
 Results
 -------
 
-From ``kitlock size`` on each kit (``--jobs 8``) in a clean clone of commit d4e0376, 2026-12-22, on 8
-cores. Delays and control voltages are those of the extracted line that the layout factor predicts.
+From ``kitlock size --kit KIT --spec specs/tof64.toml --jobs 2 --out DIR`` on each kit, 2026-12-22, on the
+working tree that became the commit closing the line bench issue (code load of the drawn shifter with the
+line's wiring, series ratio 0.6455). Delays and control voltages are those of the extracted line that the
+layout factor predicts.
 
 .. list-table::
    :header-rows: 1
@@ -222,70 +244,75 @@ cores. Delays and control voltages are those of the extracted line that the layo
      - sky130A
      - ihp-sg13g2
    * - stage p / n / cross (um)
-     - 2 / 1 / 0.75, l 0.15
+     - 2 / 1 / 0.9, l 0.15
      - 2 / 1 / 1.1, l 0.13
    * - tap driver p / n (um)
-     - 1.26 / 0.63 at l 0.3
+     - 0.84 / 0.42 at l 0.3
      - 0.84 / 0.42 at l 0.26
    * - pair and series resistor
-     - res_high_po_0p35, 9.085 and 4.055 um (10 and 5 kOhm)
-     - rppd 0.5 um wide, 19.415 and 9.57 um (10 and 5 kOhm)
-   * - code node capacitor
-     - 2.235 um square (10 fF)
-     - 2.58 um square (10 fF)
+     - res_high_po_0p35, 9.085 and 5.52 um (10 and 6.455 kOhm)
+     - rppd 0.5 um wide, 19.415 and 12.435 um (10 and 6.455 kOhm)
    * - vctrl at lock, tt / ss_cold / ff_hot (V)
-     - 1.313 / 1.470 / 1.151
-     - 0.943 / 1.041 / 0.809
+     - 1.294 / 1.456 / 1.124
+     - 0.943 / 1.040 / 0.809
    * - 100 ps at ss_cold, 150 ps at ff_hot (V)
-     - 1.592 (at most 1.70), 1.070 (at least 0.75)
-     - 1.1301 (at most 1.13), 0.7494 (at least 0.75), neither met
+     - 1.572 (at most 1.70), 1.048 (at least 0.75)
+     - 1.1295 (at most 1.13), 0.7491 (at least 0.75, not met)
    * - least tap edge (ps)
-     - 332 (at least 250)
-     - 364
+     - 392 (at least 250)
+     - 394
    * - K_DL, tt / ss_cold / ff_hot (ns/V)
-     - 8.16 / 8.43 / 7.99
-     - 11.34 / 11.11 / 11.26
+     - 8.60 / 8.92 / 8.56
+     - 11.36 / 11.13 / 11.27
    * - G, I_CP, C_F
-     - 2.15, 30 uA, 6.5 pF
+     - 2.1, 10 uA, 2.25 pF
      - 2.05, 30 uA, 8.5 pF
    * - tau, tt / ss_cold / ff_hot (ns)
-     - 49.4 / 47.8 / 50.5
-     - 48.7 / 49.8 / 49.1
+     - 49.8 / 48.1 / 50.1
+     - 48.7 / 49.7 / 49.1
    * - lock time from the dead line, worst (ns)
-     - 477
-     - 484
+     - 486
+     - 483
    * - pass device
-     - pfet_g5v0d10v5, 27 um
-     - sg13_hv_pmos, 15 um
+     - pfet_g5v0d10v5, 26 um
+     - sg13_hv_pmos, 18 um
    * - stage spread at tt (ps)
-     - 5.88
-     - 5.78
+     - 5.63
+     - 5.80
    * - pooled sigma(INL) (LSB)
-     - 0.240 (0.3, target 0.25)
+     - 0.231 (0.3, target 0.25)
      - 0.237
    * - expected worst of 40 (LSB)
-     - 0.478 (stretch 0.3, not met)
+     - 0.461 (stretch 0.3, not met)
      - 0.472 (not met)
    * - sigma(DNL) (LSB)
-     - 0.102
+     - 0.101
      - 0.102
    * - sigma(INL) of the mean of 4 runs, with the aperture (LSB)
-     - 0.124
+     - 0.120
      - 0.123
    * - supply current, worst corner (mA)
-     - 1.597 at ss_cold (2.0)
-     - 1.552 at ss_cold
+     - 1.589 at ss_cold (2.0)
+     - 1.726 at ss_cold
    * - area (um2)
-     - 34,365 (50,000)
-     - 38,819
+     - 30,806 (50,000)
+     - 38,361
 
 On sky130 every size that keeps the expected worst sample at 0.3 LSB needs more than 2 mA at ss_cold (the
-least is 2.153 mA), so size keeps the current and leaves the stretch row unmet. The sizes that meet the
-rules run from 0.375 LSB at 1.496 mA to 0.124 LSB at 4.042 mA. On SG13G2 no size of the search meets both
+least is 2.146 mA), so size keeps the current and leaves the stretch row unmet. The sizes that meet the
+rules run from 0.405 LSB at 1.448 mA to 0.124 LSB at 3.975 mA. On SG13G2 no size of the search meets both
 ends of the control range with the sky130 layout factor: the chosen one misses both by less than 1 mV,
 which is the narrow window of finding 27 of the design review. The area is dominated by the planned parts
-(18,000 um2) and the routing allowance, the current by the line (0.92 and 0.87 mA at ss_cold) and the
+(18,000 um2) and the routing allowance, the current by the line (0.91 and 1.05 mA at ss_cold) and the
 planned core parts (0.75 mA).
+
+Against the previous run (clean clone of commit d4e0376, with finding 25's code load of a minimum
+inverter pair and a 10 fF capacitor, and half a pair resistor), the lighter code load moves the predicted
+lock voltages of sky130 down by 19, 14 and 27 mV at tt, ss_cold and ff_hot. The line bench locked the
+extracted line at 1.265, 1.439 and 1.081 V, so the start of its search is now 29, 17 and 43 mV away, against
+48, 31 and 70 mV before. Without the capacitor's 10 fF on every code node, the weakest driver of the
+search leaves the slowest tap edges, and size moves to a stage with a slightly larger cross-coupled pair
+(0.9 against 0.75 um).
 
 .. list-table::
    :header-rows: 1
@@ -294,37 +321,40 @@ planned core parts (0.75 mA).
      - sky130A
      - ihp-sg13g2
    * - stage delay
-     - 0.964
-     - 0.966
+     - 0.956
+     - 0.965
    * - K_DL
-     - 0.942
-     - 1.008
+     - 0.955
+     - 1.006
    * - tap rise, tap fall
-     - 0.973, 0.963
-     - 0.991, 0.989
+     - 0.994, 0.999
+     - 0.994, 0.946
    * - charge a cell and period
-     - 0.986
-     - 1.001
+     - 0.997
+     - 0.994
    * - stage spread
-     - 0.854
-     - 1.010
+     - 0.879
+     - 1.009
    * - tau
-     - 1.062
-     - 0.992
+     - 1.047
+     - 0.994
    * - sigma(VGS), core NMOS, core PMOS, thick NMOS, thick PMOS
      - 1.065, 0.924, 1.097, 0.947
      - 0.944, 1.149, 1.121, 1.140
 
-Every factor lies within the goal of 1.3. The stage model fits its 54 calibration points within 0.888 to
-1.103 (sky130) and 0.926 to 1.070 (SG13G2) in delay, and the spread fits its six lines within 0.78 to 1.10
-and 0.83 to 1.10. The tap edge part of the model is the loosest (0.742 to 1.286 over the calibration
-points), although the chosen sizes land within 4 %.
+Every factor lies within the goal of 1.3. The stage model fits its 54 calibration points within 0.889 to
+1.103 (sky130) and 0.925 to 1.069 (SG13G2) in delay, and the spread fits its six lines within 0.79 to 1.10
+and 0.83 to 1.10. The tap edge part of the model is the loosest (0.696 to 1.282 and 0.739 to 1.264 over
+the calibration points), although the chosen sizes land within 6 %.
 
 Limits of the method
 --------------------
 
 The layout factors come from one drawn sky130 cell and are carried over to every size and to SG13G2,
-where nothing is drawn yet. The per-code error is the plan's 4 ps budget, not a simulation of the drivers,
-resistors and level shifter, and the code load is the working point of finding 25 until the line bench
-settles it. The current and area of the parts that are not sized here are the plan's budgets. The loop
+where nothing is drawn yet. They were measured against finding 25's schematic code load, so part of the
+wiring that the model now carries on taps and code nodes is counted in them as well. The per-code error is the plan's 4 ps budget, not a
+simulation of the drivers, resistors and level shifter. The code load ends at the shifter's second
+inverter, without the latch that the two inverters drive, and on SG13G2 it is a planning value until the
+shifter is drawn there. The series ratio was trimmed on the sky130 line alone and is carried over to
+SG13G2. The current and area of the parts that are not sized here are the plan's budgets. The loop
 figures assume a first-order loop with an ideal pump and regulator.

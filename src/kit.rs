@@ -5,6 +5,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
+use crate::gmid::LENGTH_FACTORS;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Process {
@@ -62,6 +64,7 @@ pub struct Kit {
     pub devices: Devices,
     pub regulator: Regulator,
     pub layout: Layout,
+    pub code_load: CodeLoad,
     #[serde(default)]
     pub tile: Option<TileFacts>,
     #[serde(skip)]
@@ -162,6 +165,39 @@ pub struct Layout {
     pub cell_um2_per_um: f64,
     pub resistor_pitch_um: f64,
     pub resistor_head_um: f64,
+}
+
+/// far more than any route of a line cell carries, so that a value in farads or a stray factor
+/// is refused
+pub const MAX_WIRING_FF: f64 = 100.0;
+
+/// The shifter's input that every code node carries: an inverter on the code node and the
+/// inverter it drives, both on vctrl.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CodeLoad {
+    pub input: Inverter,
+    pub second: Inverter,
+    pub wiring: Wiring,
+}
+
+/// Wiring capacitance of the drawn line on a tap and on the code nodes behind it, which the
+/// schematic lines of size otherwise lack.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Wiring {
+    pub tap_ff: f64,
+    pub even_ff: f64,
+    pub odd_ff: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Inverter {
+    pub wp_um: f64,
+    pub lp_um: f64,
+    pub wn_um: f64,
+    pub ln_um: f64,
 }
 
 /// What `kitlock tile` needs of a kit: layers, rules and where its via stacks sit.
@@ -314,6 +350,8 @@ impl Kit {
             }
         }
 
+        self.check_code_load(path)?;
+
         let mos = &self.models.mos;
         let passives = &self.models.passives;
         let groups = [
@@ -340,6 +378,48 @@ impl Kit {
         for library in &self.ngspice.osdi {
             self.existing(library)
                 .with_context(|| format!("{file}: ngspice.osdi"))?;
+        }
+        Ok(())
+    }
+
+    /// Every code load device at least the kit's minimum width, and its length within the gm/ID
+    /// tables of size, from which its gate capacitance is interpolated.
+    fn check_code_load(&self, path: &Path) -> Result<()> {
+        let file = path.display();
+        let longest = LENGTH_FACTORS.iter().copied().fold(0.0, f64::max);
+        for (name, inverter) in [
+            ("input", &self.code_load.input),
+            ("second", &self.code_load.second),
+        ] {
+            for (side, role, w_um, l_um) in [
+                ("p", Role::Pmos, inverter.wp_um, inverter.lp_um),
+                ("n", Role::Nmos, inverter.wn_um, inverter.ln_um),
+            ] {
+                let device = self.device(role);
+                if !(w_um.is_finite() && w_um >= device.w_min_um - 1e-9) {
+                    bail!(
+                        "{file}: code_load.{name}.w{side}_um must be at least {} um, not {w_um}",
+                        device.w_min_um
+                    );
+                }
+                let top = self.snap(device.l_min_um * longest);
+                if !(l_um.is_finite() && l_um >= device.l_min_um - 1e-9 && l_um <= top + 1e-9) {
+                    bail!(
+                        "{file}: code_load.{name}.l{side}_um must lie between {} and {top} um, the lengths of the gm/ID tables, not {l_um}",
+                        device.l_min_um
+                    );
+                }
+            }
+        }
+        let wiring = &self.code_load.wiring;
+        for (name, value) in [
+            ("tap_ff", wiring.tap_ff),
+            ("even_ff", wiring.even_ff),
+            ("odd_ff", wiring.odd_ff),
+        ] {
+            if !(value.is_finite() && (0.0..=MAX_WIRING_FF).contains(&value)) {
+                bail!("{file}: code_load.wiring.{name} must lie between 0 and {MAX_WIRING_FF} fF, not {value}");
+            }
         }
         Ok(())
     }
@@ -794,6 +874,49 @@ mod tests {
     }
 
     #[test]
+    fn missing_key_is_refused() {
+        let err = format!(
+            "{:#}",
+            Kit::read(&case("missing_code_load_key.toml"), &pdk()).unwrap_err()
+        );
+        assert!(
+            err.ends_with("missing_code_load_key.toml: missing key code_load.input.ln_um"),
+            "{err}"
+        );
+    }
+
+    /// w and l of one instance of a schematic line, in um
+    fn drawn_size(schematic: &str, instance: &str) -> (f64, f64) {
+        let line = schematic
+            .lines()
+            .find(|line| line.split_whitespace().next() == Some(instance))
+            .unwrap_or_else(|| panic!("no {instance} in the schematic"));
+        let value = |key: &str| -> f64 {
+            line.split_whitespace()
+                .find_map(|word| word.strip_prefix(key))
+                .unwrap_or_else(|| panic!("no {key} on {line}"))
+                .parse()
+                .unwrap()
+        };
+        (value("w="), value("l="))
+    }
+
+    #[test]
+    fn sky130_code_load_is_the_drawn_shifter_input() {
+        let schematic =
+            std::fs::read_to_string(root().join("schematics/sky130A/shifter.spice")).unwrap();
+        let load = sky130().code_load;
+        for (instance, w_um, l_um) in [
+            ("xp1", load.input.wp_um, load.input.lp_um),
+            ("xn1", load.input.wn_um, load.input.ln_um),
+            ("xp2", load.second.wp_um, load.second.lp_um),
+            ("xn2", load.second.wn_um, load.second.ln_um),
+        ] {
+            assert_eq!(drawn_size(&schematic, instance), (w_um, l_um), "{instance}");
+        }
+    }
+
+    #[test]
     fn garbled_kit_is_refused() {
         let err = format!(
             "{:#}",
@@ -820,6 +943,46 @@ mod tests {
                 "high = [\"sky130A",
                 "high = [] #",
                 Some("models.passives.high names no library"),
+            ),
+            ("ln_um = 0.2", "ln_um = 0.3", None),
+            (
+                "ln_um = 0.2",
+                "ln_um = 0.305",
+                Some("code_load.input.ln_um must lie between 0.15 and 0.3 um"),
+            ),
+            (
+                "lp_um = 0.15",
+                "lp_um = 0.145",
+                Some("code_load.input.lp_um must lie between"),
+            ),
+            (
+                "wn_um = 0.42",
+                "wn_um = 0.415",
+                Some("code_load.second.wn_um must be at least 0.42 um"),
+            ),
+            ("wp_um = 0.6", "wp_um = 0.42", None),
+            (
+                "wp_um = 0.6",
+                "wp_um = 0.415",
+                Some("code_load.input.wp_um"),
+            ),
+            ("wp_um = 0.6", "wp_um = nan", Some("code_load.input.wp_um")),
+            ("tap_ff = 4.74", "tap_ff = 100", None),
+            (
+                "tap_ff = 4.74",
+                "tap_ff = 100.01",
+                Some("code_load.wiring.tap_ff must lie between 0 and 100 fF"),
+            ),
+            ("even_ff = 3.66", "even_ff = 0", None),
+            (
+                "even_ff = 3.66",
+                "even_ff = -0.01",
+                Some("code_load.wiring.even_ff"),
+            ),
+            (
+                "odd_ff = 5.62",
+                "odd_ff = nan",
+                Some("code_load.wiring.odd_ff"),
             ),
         ];
         for (index, (from, to, refusal)) in cases.iter().enumerate() {

@@ -8,9 +8,7 @@ use crate::spec::Spec;
 const DECK: &str = include_str!("decks/passives.sp");
 
 pub const RESISTOR_LENGTHS_UM: [f64; 3] = [5.0, 10.0, 20.0];
-pub const MIM_SIDES_UM: [f64; 3] = [5.0, 10.0, 20.0];
 pub const RESISTOR_BIAS_V: f64 = 0.1;
-pub const AC_FREQUENCY_HZ: f64 = 1e6;
 
 /// A straight line through the resistances may miss none of them by more than this.
 pub const FIT_RESIDUAL: f64 = 0.01;
@@ -108,56 +106,6 @@ impl ResistorFit {
     }
 }
 
-/// MIM capacitance of square plates: C = area_density * A + perimeter_density * P.
-#[derive(Debug, Clone, PartialEq)]
-pub struct MimFit {
-    pub sides_um: Vec<f64>,
-    pub farads: Vec<f64>,
-    pub area_ff_um2: f64,
-    pub perimeter_ff_um: f64,
-}
-
-impl MimFit {
-    pub fn new(sides_um: &[f64], farads: &[f64]) -> Result<MimFit> {
-        if sides_um.len() < 2 || farads.len() != sides_um.len() {
-            bail!("a capacitor fit needs at least two sizes, each with a capacitance");
-        }
-        if sides_um
-            .iter()
-            .chain(farads)
-            .any(|value| !(value.is_finite() && *value > 0.0))
-        {
-            bail!("capacitor sides and capacitances must be positive numbers");
-        }
-        // C / P = area_density * side / 4 + perimeter_density
-        let quarter_sides: Vec<f64> = sides_um.iter().map(|side| side / 4.0).collect();
-        let per_perimeter: Vec<f64> = sides_um
-            .iter()
-            .zip(farads)
-            .map(|(side, farad)| farad * 1e15 / (4.0 * side))
-            .collect();
-        let (area, perimeter) = line(&quarter_sides, &per_perimeter)?;
-        if !(area.is_finite() && area > 0.0) {
-            bail!("capacitance does not grow with area ({area} fF/um2)");
-        }
-        Ok(MimFit {
-            sides_um: sides_um.to_vec(),
-            farads: farads.to_vec(),
-            area_ff_um2: area,
-            perimeter_ff_um: perimeter,
-        })
-    }
-
-    /// Capacitance over plate area of each size, in fF/um2.
-    pub fn density_ff_um2(&self) -> Vec<f64> {
-        self.sides_um
-            .iter()
-            .zip(&self.farads)
-            .map(|(side, farad)| farad * 1e15 / (side * side))
-            .collect()
-    }
-}
-
 /// Least-squares straight line y = slope * x + intercept.
 fn line(x: &[f64], y: &[f64]) -> Result<(f64, f64)> {
     let count = x.len() as f64;
@@ -180,7 +128,6 @@ fn line(x: &[f64], y: &[f64]) -> Result<(f64, f64)> {
 pub struct PassiveCorner {
     pub point: PassivePoint,
     pub resistor: ResistorFit,
-    pub mim: MimFit,
 }
 
 #[derive(Debug, Clone, Default)]
@@ -217,35 +164,12 @@ fn deck(kit: &Kit, point: &PassivePoint) -> Result<String> {
             number(RESISTOR_BIAS_V)
         ));
     }
-    let mut capacitors = Vec::new();
-    let mut capacitances = Vec::new();
-    for (index, side) in MIM_SIDES_UM.iter().enumerate() {
-        let k = index + 1;
-        capacitors.push(format!("vc{k} c{k} 0 dc 0 ac 1"));
-        capacitors.push(kit.mim(&format!("c{k}"), &format!("c{k}"), "0", *side, *side));
-        capacitances.push(format!(
-            "let cap{k} = abs(imag(vc{k}#branch))/(2*pi*real(frequency))"
-        ));
-    }
-    let resistor_names: Vec<String> = (1..=RESISTOR_LENGTHS_UM.len())
+    let names: Vec<String> = (1..=RESISTOR_LENGTHS_UM.len())
         .map(|k| format!("res{k}"))
         .collect();
-    let capacitor_names: Vec<String> = (1..=MIM_SIDES_UM.len())
-        .map(|k| format!("cap{k}"))
-        .collect();
-    let copies: Vec<String> = resistor_names
+    let copies: Vec<String> = names
         .iter()
         .map(|name| format!("let {name} = op1.{name}"))
-        .chain(
-            capacitor_names
-                .iter()
-                .map(|name| format!("let {name} = ac1.{name}")),
-        )
-        .collect();
-    let names: Vec<String> = resistor_names
-        .iter()
-        .chain(&capacitor_names)
-        .cloned()
         .collect();
 
     fill(
@@ -255,10 +179,7 @@ fn deck(kit: &Kit, point: &PassivePoint) -> Result<String> {
             ("models", kit.passive_lines(point.passives).join("\n")),
             ("temp", number(point.temp_c)),
             ("resistors", resistors.join("\n")),
-            ("capacitors", capacitors.join("\n")),
             ("resistances", resistances.join("\n")),
-            ("frequency", number(AC_FREQUENCY_HZ)),
-            ("capacitances", capacitances.join("\n")),
             ("copies", copies.join("\n")),
             ("names", names.join(" ")),
         ],
@@ -278,8 +199,7 @@ fn figures(outcome: &Outcome, prefix: &str, count: usize) -> Result<Vec<f64>> {
         .collect()
 }
 
-/// One run per passive corner: the kit resistor at several lengths and the MIM
-/// capacitor at several sizes.
+/// One run per passive corner: the kit resistor at several lengths.
 pub fn measure(kit: &Kit, runner: &Runner, points: &[PassivePoint]) -> Result<PassiveTables> {
     if points.is_empty() {
         bail!("no passive corner to measure");
@@ -317,7 +237,6 @@ pub fn measure(kit: &Kit, runner: &Runner, points: &[PassivePoint]) -> Result<Pa
     for (point, outcome) in points.iter().zip(&outcomes) {
         let context = || format!("run {} ({})", outcome.name, outcome.folder.display());
         let ohms = figures(outcome, "res", RESISTOR_LENGTHS_UM.len()).with_context(context)?;
-        let farads = figures(outcome, "cap", MIM_SIDES_UM.len()).with_context(context)?;
         tables.corners.push(PassiveCorner {
             point: point.clone(),
             resistor: ResistorFit::new(
@@ -327,7 +246,6 @@ pub fn measure(kit: &Kit, runner: &Runner, points: &[PassivePoint]) -> Result<Pa
                 &ohms,
             )
             .with_context(context)?,
-            mim: MimFit::new(&MIM_SIDES_UM, &farads).with_context(context)?,
         });
     }
     Ok(tables)
@@ -389,22 +307,6 @@ mod tests {
     }
 
     #[test]
-    fn mim_area_and_perimeter() {
-        let sides = [5.0, 10.0, 20.0];
-        let farads: Vec<f64> = sides
-            .iter()
-            .map(|s| (2.0 * s * s + 0.1 * 4.0 * s) * 1e-15)
-            .collect();
-        let fit = MimFit::new(&sides, &farads).unwrap();
-        assert!((fit.area_ff_um2 - 2.0).abs() < 1e-9, "{fit:?}");
-        assert!((fit.perimeter_ff_um - 0.1).abs() < 1e-9, "{fit:?}");
-        let density = fit.density_ff_um2();
-        assert!((density[0] - 2.08).abs() < 1e-9, "{density:?}");
-        assert!(MimFit::new(&sides, &farads[..2]).is_err());
-        assert!(MimFit::new(&sides, &[1e-15, f64::NAN, 1e-15]).is_err());
-    }
-
-    #[test]
     fn measure_with_ngspice() {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let kit = Kit::load(&root, "ihp-sg13g2").expect("this test needs PDK_ROOT");
@@ -430,8 +332,6 @@ mod tests {
         let sheet = typical.resistor.sheet_ohm_sq;
         assert!(sheet > 200.0 && sheet < 320.0, "{sheet}");
         assert!(low.resistor.sheet_ohm_sq < sheet);
-        let density = typical.mim.area_ff_um2;
-        assert!(density > 1.2 && density < 1.8, "{density}");
         let length = tables.length_for(10_000.0, "typical").unwrap();
         assert!((typical.resistor.ohms_at(length) - 10_000.0).abs() < 1e-6);
     }
@@ -445,7 +345,6 @@ mod tests {
                 temp_c: 27.0,
             },
             resistor: fit(),
-            mim: MimFit::new(&[5.0, 10.0], &[50e-15, 200e-15]).unwrap(),
         };
         let tables = PassiveTables {
             corners: vec![

@@ -4,7 +4,7 @@ use anyhow::{bail, Result};
 use toml::{Table, Value};
 
 use crate::gmid::role_name;
-use crate::kit::format_um;
+use crate::kit::{format_um, Inverter};
 use crate::sizing::{
     Candidate, CornerFigures, Sizing, FACTOR_GOAL, FACTOR_LIMIT, WORST_GROUPS, WORST_SEED,
 };
@@ -71,12 +71,27 @@ pub fn toml(sizing: &Sizing) -> Result<String> {
             ("series_ohm", number(sizing.series_ohm)),
         ]),
     );
+    let inverter = |inverter: &Inverter| {
+        table(vec![
+            ("wp_um", number(inverter.wp_um)),
+            ("lp_um", number(inverter.lp_um)),
+            ("wn_um", number(inverter.wn_um)),
+            ("ln_um", number(inverter.ln_um)),
+        ])
+    };
     root.insert(
         "code_load".into(),
         table(vec![
-            ("mim_side_um", number(loads.mim_side_um)),
-            ("mim_ff", number(loads.mim_ff)),
-            ("shifter_w_um", number(loads.shifter_w_um)),
+            ("input", inverter(&loads.code.input)),
+            ("second", inverter(&loads.code.second)),
+            (
+                "wiring",
+                table(vec![
+                    ("tap_ff", number(loads.code.wiring.tap_ff)),
+                    ("even_ff", number(loads.code.wiring.even_ff)),
+                    ("odd_ff", number(loads.code.wiring.odd_ff)),
+                ]),
+            ),
         ]),
     );
     root.insert(
@@ -405,21 +420,32 @@ pub fn text(sizing: &Sizing) -> Result<String> {
     let resistor = &kit.devices.resistor;
     writeln!(
         w,
-        "  pair {} l {} um ({:.0} ohm), series l {} um ({:.0} ohm), w {} um",
+        "  pair {} l {} um ({:.0} ohm), series l {} um ({:.0} ohm, {} of the pair), w {} um",
         resistor.name,
         format_um(sizing.loads.pair_l_um),
         sizing.pair_ohm,
         format_um(sizing.loads.series_l_um),
         sizing.series_ohm,
+        spec.line.series_ratio,
         format_um(resistor.w_um)
     )?;
+    let sizes = |inverter: &Inverter| {
+        format!(
+            "p {}/{} n {}/{}",
+            format_um(inverter.wp_um),
+            format_um(inverter.lp_um),
+            format_um(inverter.wn_um),
+            format_um(inverter.ln_um)
+        )
+    };
     writeln!(
         w,
-        "  code node: {} of {} um square ({} fF) and a shifter input of {} um",
-        kit.devices.mim.name,
-        format_um(sizing.loads.mim_side_um),
-        sizing.loads.mim_ff,
-        format_um(sizing.loads.shifter_w_um)
+        "  code node: the shifter input {} um driving {} um, on vctrl; wiring {} fF a tap, {} and {} fF an even and odd code",
+        sizes(&sizing.loads.code.input),
+        sizes(&sizing.loads.code.second),
+        sizing.loads.code.wiring.tap_ff,
+        sizing.loads.code.wiring.even_ff,
+        sizing.loads.code.wiring.odd_ff
     )?;
     writeln!(w)?;
 
@@ -556,13 +582,12 @@ pub fn text(sizing: &Sizing) -> Result<String> {
     )?;
     writeln!(
         w,
-        "  area {:.0} um2 against {} um2: {} (cells {:.0}, resistors {:.0}, code capacitors {:.0}, filter {:.0}, planned parts {:.0}, routing {:.0})",
+        "  area {:.0} um2 against {} um2: {} (cells {:.0}, resistors {:.0}, filter {:.0}, planned parts {:.0}, routing {:.0})",
         area.total_um2,
         spec.area.limit_um2,
         verdict(area.total_um2 <= spec.area.limit_um2),
         area.cells_um2,
         area.resistors_um2,
-        area.code_mim_um2,
         area.filter_um2,
         area.planned_um2,
         area.routing_um2

@@ -126,7 +126,6 @@ pub struct Averaged {
 pub struct AreaParts {
     pub cells_um2: f64,
     pub resistors_um2: f64,
-    pub code_mim_um2: f64,
     pub filter_um2: f64,
     pub planned_um2: f64,
     pub routing_um2: f64,
@@ -350,20 +349,10 @@ pub fn size(kit: Kit, spec: Spec, runner: &Runner) -> Result<Sizing> {
         .passives;
     let pair_ohm = spec.line.pair_resistor_kohm * 1e3;
     let series_ohm = pair_ohm * spec.line.series_ratio;
-    let pair_l_um = kit.snap(passives.length_for(pair_ohm, &typical.to_string())?);
-    let series_l_um = kit.snap(passives.length_for(series_ohm, &typical.to_string())?);
-    let density = passives.get(&typical.to_string())?.mim.area_ff_um2;
-    let mim_side_um = kit.snap(
-        (spec.code_load.mim_ff / density)
-            .sqrt()
-            .max(kit.devices.mim.side_min_um),
-    );
     let loads = Loads {
-        pair_l_um,
-        series_l_um,
-        mim_side_um,
-        mim_ff: spec.code_load.mim_ff,
-        shifter_w_um: kit.devices.nmos.w_min_um,
+        pair_l_um: kit.snap(passives.length_for(pair_ohm, &typical.to_string())?),
+        series_l_um: kit.snap(passives.length_for(series_ohm, &typical.to_string())?),
+        code: kit.code_load,
     };
 
     // stage model from the calibration lines
@@ -1194,18 +1183,15 @@ fn area_of(
     let resistor = |l: f64| layout.resistor_pitch_um * (l + layout.resistor_head_um);
     let resistors_um2 =
         pairs * 2.0 * resistor(loads.pair_l_um) + series * resistor(loads.series_l_um);
-    let code_nodes = (spec.line.stages * spec.line.interpolation + 1 + 4) as f64;
-    let code_mim_um2 = code_nodes * loads.mim_side_um * loads.mim_side_um;
     let filter_um2 = loop_sizes.cf_pf * 1e3 / kit.devices.mim.density_ff_um2;
     let area = &spec.area;
     let planned_um2 =
         area.shifters_samplers_um2 + area.decoupling_um2 + area.regulator_um2 + area.loop_logic_um2;
-    let parts = choice.line_area_um2 + resistors_um2 + code_mim_um2 + filter_um2 + planned_um2;
+    let parts = choice.line_area_um2 + resistors_um2 + filter_um2 + planned_um2;
     let routing_um2 = parts * area.routing_fraction;
     AreaParts {
         cells_um2: choice.line_area_um2,
         resistors_um2,
-        code_mim_um2,
         filter_um2,
         planned_um2,
         routing_um2,

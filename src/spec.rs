@@ -18,7 +18,6 @@ pub struct Spec {
     pub range: Range,
     pub r#loop: Loop,
     pub driver: Driver,
-    pub code_load: CodeLoad,
     pub mismatch: Mismatch,
     pub current: Current,
     pub area: Area,
@@ -84,12 +83,6 @@ pub struct Loop {
 pub struct Driver {
     pub transition_over_spacing: f64,
     pub margin: f64,
-}
-
-#[derive(Debug, Clone, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct CodeLoad {
-    pub mim_ff: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -273,7 +266,6 @@ impl Spec {
         ] {
             not_negative(key, value)?;
         }
-        not_negative("code_load.mim_ff", self.code_load.mim_ff)?;
 
         // corners
         if self.corner.is_empty() {
@@ -454,6 +446,9 @@ mod tests {
         assert_eq!(err, "specs/x.toml: unknown key line.stage_count");
         let err = refused(&format!("{}\n[extra]\nvalue = 1\n", base()));
         assert_eq!(err, "specs/x.toml: unknown key extra");
+        // the code load is a kit fact now
+        let err = refused(&format!("{}\n[code_load]\nmim_ff = 10.0\n", base()));
+        assert_eq!(err, "specs/x.toml: unknown key code_load");
     }
 
     #[test]
@@ -678,7 +673,6 @@ mod tests {
                 Some("area.loop_logic_um2"),
             ),
             ("loop_logic_um2 = 3500.0", "loop_logic_um2 = 0.0", None),
-            ("mim_ff = 10.0", "mim_ff = -1.0", Some("code_load.mim_ff")),
         ];
         for (from, to, refusal) in cases {
             let result = Spec::parse(&changed(from, to), "specs/x.toml");

@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use anyhow::{bail, Context, Result};
 
 use crate::gmid::{CornerPoint, DeviceTable, Tables};
-use crate::kit::{format_um, Kit, Passives, Role};
+use crate::kit::{format_um, CodeLoad, Kit, Passives, Role};
 use crate::ngspice::Outcome;
 
 /// Cells of the short line that the stage decks simulate, and the stages between the two cells timed.
@@ -36,9 +36,7 @@ pub struct Sizes {
 pub struct Loads {
     pub pair_l_um: f64,
     pub series_l_um: f64,
-    pub mim_side_um: f64,
-    pub mim_ff: f64,
-    pub shifter_w_um: f64,
+    pub code: CodeLoad,
 }
 
 /// Stage delay, tap transitions and charge drawn from vctrl at one vctrl.
@@ -71,6 +69,7 @@ fn netlist(
 ) -> String {
     let n = Role::Nmos;
     let p = Role::Pmos;
+    let (input, second) = (&loads.code.input, &loads.code.second);
     let mut text = String::new();
     let lines = [
         ".subckt stage inp inn outp outn vctrl vss".to_string(),
@@ -108,8 +107,7 @@ fn netlist(
         "xt outp tap vctrl vss tapdrv".to_string(),
         "xd outn tapn vctrl vss tapdrv".to_string(),
         ".ends".to_string(),
-        "* shifter input: a minimum inverter on vctrl into a second one, and the linear capacitor"
-            .to_string(),
+        "* shifter input: the inverter on the code node and the inverter it drives".to_string(),
         ".subckt codeload in vctrl vss".to_string(),
         kit.mos(
             "p1",
@@ -118,19 +116,10 @@ fn netlist(
             "vctrl",
             "vctrl",
             p,
-            loads.shifter_w_um,
-            sizes.l,
+            input.wp_um,
+            input.lp_um,
         ),
-        kit.mos(
-            "n1",
-            "a",
-            "in",
-            "vss",
-            "vss",
-            n,
-            loads.shifter_w_um,
-            sizes.l,
-        ),
+        kit.mos("n1", "a", "in", "vss", "vss", n, input.wn_um, input.ln_um),
         kit.mos(
             "p2",
             "b",
@@ -138,11 +127,10 @@ fn netlist(
             "vctrl",
             "vctrl",
             p,
-            loads.shifter_w_um,
-            sizes.l,
+            second.wp_um,
+            second.lp_um,
         ),
-        kit.mos("n2", "b", "a", "vss", "vss", n, loads.shifter_w_um, sizes.l),
-        kit.mim("c", "in", "vss", loads.mim_side_um, loads.mim_side_um),
+        kit.mos("n2", "b", "a", "vss", "vss", n, second.wn_um, second.ln_um),
         ".ends".to_string(),
         String::new(),
         format!("vdd vdd 0 {vdd}"),
@@ -169,6 +157,9 @@ fn netlist(
     if !loaded {
         return text;
     }
+
+    // the drawn line's wiring on taps and code nodes
+    let wiring = &loads.code.wiring;
     for cell in 1..cells {
         text.push_str(&kit.resistor(
             &format!("ra{cell}"),
@@ -187,6 +178,10 @@ fn netlist(
         ));
         text.push('\n');
         writeln!(text, "xlm{cell} m{cell} vctrl 0 codeload").unwrap();
+        writeln!(text, "cwm{cell} m{cell} 0 {}f", wiring.odd_ff).unwrap();
+    }
+    for cell in 1..=cells {
+        writeln!(text, "cwt{cell} t{cell} 0 {}f", wiring.tap_ff).unwrap();
     }
     for cell in 2..cells {
         text.push_str(&kit.resistor(
@@ -198,6 +193,7 @@ fn netlist(
         ));
         text.push('\n');
         writeln!(text, "xle{cell} e{cell} vctrl 0 codeload").unwrap();
+        writeln!(text, "cwe{cell} e{cell} 0 {}f", wiring.even_ff).unwrap();
     }
     text
 }
@@ -389,6 +385,39 @@ fn average_drain(table: &DeviceTable) -> f64 {
     0.5 * (table.caps.cdd_off + table.caps.cdd_on)
 }
 
+/// Mean gate capacitance per um at a length between two swept lengths, linear in the length.
+pub fn gate_at(tables: &Tables, role: Role, corner: &str, l_um: f64) -> Result<f64> {
+    let mut swept: Vec<&DeviceTable> = tables
+        .tables
+        .iter()
+        .filter(|table| table.role == role && table.corner == corner)
+        .collect();
+    swept.sort_by(|a, b| a.l_um.total_cmp(&b.l_um));
+    let (Some(shortest), Some(longest)) = (swept.first(), swept.last()) else {
+        bail!(
+            "no gm/ID table of {} at {corner}",
+            crate::gmid::role_name(role)
+        );
+    };
+    if !(l_um >= shortest.l_um - 1e-6 && l_um <= longest.l_um + 1e-6) {
+        bail!(
+            "l = {l_um} um lies outside the gm/ID tables of {} at {corner} ({} to {} um)",
+            crate::gmid::role_name(role),
+            shortest.l_um,
+            longest.l_um
+        );
+    }
+    for pair in swept.windows(2) {
+        let (short, long) = (pair[0], pair[1]);
+        if l_um <= long.l_um + 1e-6 && long.l_um - short.l_um > 1e-6 {
+            let fraction = ((l_um - short.l_um) / (long.l_um - short.l_um)).clamp(0.0, 1.0);
+            let (low, high) = (average_gate(short), average_gate(long));
+            return Ok(low + fraction * (high - low));
+        }
+    }
+    Ok(average_gate(shortest))
+}
+
 /// Effective switching current per um: the mean of the current at full gate and half drain
 /// voltage and at half gate and full drain voltage.
 fn effective(table: &DeviceTable, vctrl: f64) -> Result<f64> {
@@ -445,9 +474,14 @@ impl Terms {
             + average_drain(n) * (sizes.wn + sizes.wc)
             + gate_p * sizes.driver_wp
             + average_gate(devices.driver_n) * sizes.driver_wn;
-        let code_f = loads.mim_ff * 1e-15 + (gate_n + gate_p) * loads.shifter_w_um;
+        let input = &loads.code.input;
+        let wiring = &loads.code.wiring;
+        let code_f = gate_at(tables, Role::Pmos, corner, input.lp_um)? * input.wp_um
+            + gate_at(tables, Role::Nmos, corner, input.ln_um)? * input.wn_um
+            + 0.5 * (wiring.even_ff + wiring.odd_ff) * 1e-15;
         let tap_f = average_drain(p) * sizes.driver_wp
             + average_drain(devices.driver_n) * sizes.driver_wn
+            + wiring.tap_ff * 1e-15
             + 2.0 * code_f;
         Ok(Terms {
             node_f,
@@ -721,6 +755,50 @@ pub fn describe(sizes: &Sizes) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::gmid::Caps;
+
+    fn table(role: Role, corner: &str, l_um: f64, gate_f: f64) -> DeviceTable {
+        let vgs = vec![0.0, 0.5, 1.0];
+        let vds = vec![0.0, 1.0];
+        let caps = Caps {
+            cgg_off: 0.5 * gate_f,
+            cgg_on: 1.5 * gate_f,
+            cdd_off: 1e-15,
+            cdd_on: 1e-15,
+        };
+        DeviceTable::from_grid(
+            role,
+            corner,
+            1.0,
+            l_um,
+            vgs,
+            vds,
+            vec![vec![1e-6; 3]; 2],
+            caps,
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn gate_between_the_swept_lengths() {
+        // longest first, and another corner that must not be mixed in
+        let tables = Tables {
+            tables: vec![
+                table(Role::Nmos, "tt", 0.3, 4e-15),
+                table(Role::Nmos, "ss", 0.2, 9e-15),
+                table(Role::Nmos, "tt", 0.15, 2e-15),
+            ],
+        };
+        let at = |l_um: f64| gate_at(&tables, Role::Nmos, "tt", l_um);
+        assert!((at(0.2).unwrap() - 2.0e-15 * 4.0 / 3.0).abs() < 1e-24);
+        assert!((at(0.15).unwrap() - 2e-15).abs() < 1e-24);
+        assert!((at(0.3).unwrap() - 4e-15).abs() < 1e-24);
+        for outside in [0.145, 0.305, f64::NAN] {
+            let err = at(outside).unwrap_err().to_string();
+            assert!(err.contains("outside the gm/ID tables"), "{err}");
+        }
+        assert!(gate_at(&tables, Role::Pmos, "tt", 0.2).is_err());
+    }
 
     #[test]
     fn least_squares_recovers_exact_coefficients() {

@@ -748,6 +748,35 @@ fn size_output_that_is_a_file_is_refused() {
     assert_eq!(fs::read_to_string(folder.join("taken")).unwrap(), "");
 }
 
+#[test]
+fn kit_code_load_past_its_limits_is_refused() {
+    require_pdk_root();
+    let folder = project_copy("kit_code_load");
+    let kit = folder.join("kits/ihp-sg13g2.toml");
+    let base = fs::read_to_string(&kit).unwrap();
+    let second = base.find("[code_load.second]").unwrap();
+    for (text, refusal) in [
+        (
+            base.replacen("ln_um = 0.175", "ln_um = 0.265", 1),
+            "code_load.input.ln_um must lie between 0.13 and 0.26 um",
+        ),
+        (base[..second].to_string(), "missing key code_load.second"),
+    ] {
+        fs::write(&kit, text).unwrap();
+        let before = files_under(&folder);
+        let output = kitlock(
+            &folder,
+            &["size", "--kit", "ihp-sg13g2", "--spec", "specs/tof64.toml"],
+        );
+        assert_eq!(output.status.code(), Some(1), "{refusal}");
+        let message = stderr(&output);
+        assert!(message.starts_with("kitlock: "), "{message}");
+        assert!(message.contains(refusal), "{message}");
+        assert!(!folder.join("build").exists());
+        assert_eq!(files_under(&folder), before);
+    }
+}
+
 // kitlock tile
 
 const TILE: [&str; 9] = [

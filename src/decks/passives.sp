@@ -1,16 +1,12 @@
-* resistor and mim capacitor at the {{corner}} passive corner
+* resistor at the {{corner}} passive corner
 {{models}}
 .temp {{temp}}
 
 {{resistors}}
 
-{{capacitors}}
-
 .control
 op
 {{resistances}}
-ac lin 1 {{frequency}} {{frequency}}
-{{capacitances}}
 
 setplot new
 {{copies}}

@@ -72,3 +72,20 @@ charge_factor = 1.38
 cell_um2_per_um = 2.97
 resistor_pitch_um = 1.65
 resistor_head_um = 2.0
+
+[code_load.input]
+wp_um = 0.6
+lp_um = 0.15
+wn_um = 1.5
+ln_um = 0.2
+
+[code_load.second]
+wp_um = 1.5
+lp_um = 0.15
+wn_um = 0.42
+ln_um = 0.15
+
+[code_load.wiring]
+tap_ff = 4.74
+even_ff = 3.66
+odd_ff = 5.62

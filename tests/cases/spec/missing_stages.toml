@@ -56,10 +56,6 @@ lock_cycles = 16
 transition_over_spacing = 2.0
 margin = 0.25
 
-# every code node carries the shifter input and a linear capacitor (design review, finding 25)
-[code_load]
-mim_ff = 10.0
-
 [mismatch]
 samples = 40
 sigma_inl_lsb = 0.3
