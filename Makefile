@@ -7,6 +7,9 @@ CONFIG := signoff/tof64_sky130.toml
 SPEC := specs/tof64.toml
 SIZE_KITS := sky130A ihp-sg13g2
 JOBS ?= $(shell nproc)
+# ngspice holds the extracted line in about 2.7 GB, so at most six runs go at once on the 24 GB
+# machines, whatever the core count
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 KITLOCK := target/release/kitlock
 
 LINE := --stages 32 --interp 2 --dummies 2
@@ -74,7 +77,7 @@ test: | kit
 check: layout line test
 	bash tests/layout_cases.sh
 	bash tests/extract_cases.sh
-	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build target

@@ -23,7 +23,8 @@ xline clkref startstop rstn code0 code64 hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7
 .csparam slow_ff_hot = {predicted_vctrl_slow_ff_hot}
 
 * a secant search on vctrl for a line delay D of one period, from size's prediction, one transient a
-* step; D is code 64 less code 0 of the one edge. The bench then runs 100 mV higher. Each run writes
+* step that ends a little after code 64 is due; D is code 64 less code 0 of the one edge. The bench
+* then runs 100 mV higher. Each run writes
 * the 65 code crossings to a file that kitlock figures reads in the post step. Between the two, one
 * run at lock with clkref running measures the vctrl drop at every cell's tap driver (vctrl_t<N>).
 .control
@@ -71,12 +72,34 @@ let pass = 0
 let cell_delay = 0
 let first_cell = 0
 let stop = 0
+let span = 7e-9
+let expected = 0
 let cell = 0
 let from = 0
 let to = 0
+
+* keep only the measured nodes and no earlier transient, so that a run holds little more than the
+* extracted line itself (about 2.7 GB in ngspice)
+let first_probe = 0
+let last_probe = 35
+set kept = ( v(vctrl) v(code0) v(code64) )
+let i = 1
+while i le 63
+  let node = i + 2
+  set kept = ( $kept v(xline.s$&node) )
+  let i = i + 1
+end
+let cell = first_probe
+while cell le last_probe
+  set kept = ( $kept v(xline.vctrl_t$&cell) )
+  let cell = cell + 1
+end
+save $kept
+
 while done = 0
+  destroy all
   alter @vctrl[dc] = $&x
-  tran 20p 7n
+  tran 20p $&span
   let runs = runs + 1
   meas tran t_first when v(code0)=$&half rise=1
   meas tran t_last when v(code64)=$&half rise=1
@@ -91,7 +114,8 @@ while done = 0
       let slope = -1e-10
     end
     let step = (period - d) / slope
-    if abs(d - period) lt 0.5e-12
+    * the figures are rescaled to D = T, so 5 ps of D (about 0.6 mV) is lock enough
+    if abs(d - period) lt 5e-12
       let step = 0
     end
     if abs(step) lt 0.2e-3
@@ -141,11 +165,13 @@ while done = 0
       let cell_delay = d / 32
       let first_cell = t_first - cell_delay
       let stop = first_cell + 35 * cell_delay + period
+      let expected = period + slope * 0.1
+      let span = t_first + 1.1 * expected + 0.3e-9
       alter @vclk[pulse] = [ $&supply 0 0.2n 40p 40p 1.96n 4n ]
       tran 20p $&stop
       let runs = runs + 1
-      let cell = 0
-      while cell le 35
+      let cell = first_probe
+      while cell le last_probe
         let from = first_cell + cell * cell_delay - 0.3e-9
         let to = from + period
         let difference = v(vctrl) - v(xline.vctrl_t$&cell)
@@ -167,6 +193,8 @@ while done = 0
       let step = 0.15 * step / abs(step)
     end
     let x = x + step
+    let expected = d + slope * step
+    let span = t_first + 1.1 * expected + 0.3e-9
   end
   if done = 0
     if runs ge 10

@@ -38,8 +38,8 @@ All line cells run from VCTRL and carry only loads that repeat every period.
 
 The stage sizes and driver sizes are in ``schematics/sky130A/stage.spice``; the resistor lengths are in
 ``interp.spice`` and ``series.spice``. They predate kitlock size, whose choice for each kit is given in
-``doc/size.rst``. The cells are redrawn to it once the line bench has settled the code load and the series
-resistor.
+``doc/size.rst``. The line bench has settled the code load (the shifter's input, with no capacitor) and
+the series resistor (5.95 um), and size now predicts both, so the stage can be redrawn to size's choice.
 
 With the kit's model at tt, a pair resistor (l = 9.75 um) is 10.66 kOhm and a resistor of l = 4.39 um
 is 5.33 kOhm, from an ngspice operating point of the two devices run on 2026-12-21. The hand calculation from the model's sheet
@@ -73,13 +73,13 @@ most 14.11 um in a cell, which keeps rpm.2 to the next cell, so l is at most 9.9
 dcell bench
 ~~~~~~~~~~~
 
-``benches/dcell.sp`` builds a line of 36 cells (two pre-dummies, 32 stages, two post-dummies, the last one
-a dummy) with 34 interpolation pairs, series resistors on taps 0 to 32 and a code load on every code node
-and end-pair node. The code load is the shifter-like load written before the shifter cell existed (an
-inverter on VCTRL of 0.84 and 0.42 um and the two pull-downs of a VDD pair), built from transistors; it is
-heavier than the shifter's input and stays until the line bench settles the code load. A 12-stage unloaded
-line of the same stage, each output loaded by one minimum inverter on VDD and 5 fF, runs in the same
-transient from supplies of its own.
+``benches/dcell.sp`` builds a line of 36 cells (two pre-dummies, 32 stages, two post-dummies, the last one a
+dummy) with 34 interpolation pairs, series resistors on taps 0 to 32 and a code load on every code node and
+end-pair node. The code load is the shifter-like load written before the shifter cell existed (an inverter
+on VCTRL of 0.84 and 0.42 um and the two pull-downs of a VDD pair), built from transistors; it is heavier
+than the shifter's input, which the line bench settled as the code load, and has not been changed to it yet.
+A 12-stage unloaded line of the same stage, each output loaded by one minimum inverter on VDD and 5 fF, runs
+in the same transient from supplies of its own.
 
 The stage delay is the mean of a rising and a falling edge from tap 0 to tap 32, divided by 32. The bench
 finds VCTRL for 125 ps (lock), 100 ps and 150 ps a stage, one transient for each step. Each search fits a
@@ -700,8 +700,10 @@ Line bench
 and its falling edge sends one rising edge down the line, so that every code crosses once. A secant
 search on VCTRL, starting from the lock voltage that kitlock size predicts for the corner and from the
 slope of its 100 ps and 150 ps points, looks for a line delay D (code 64 less code 0) of one period, one
-transient a step. It ends when D is within 0.5 ps of 4 ns or the next step is under 0.2 mV. The bench
-then runs once more at lock with CLKREF running, for the VCTRL drop, and once 100 mV above lock.
+transient a step. It ends when D is within 5 ps of 4 ns (about 0.6 mV) or the next step is under 0.2 mV,
+because the figures are rescaled to D = T anyway. Each of these transients ends 10 % after code 64 is due
+on the search's own slope, plus 0.3 ns. The bench then runs once more at lock with CLKREF running, for the
+VCTRL drop, and once 100 mV above lock.
 
 The runs at lock and 100 mV above write the 65 code crossings to a file, and ``kitlock figures`` turns
 each into figures in the bench's post step (``benches/line_figures.sh``), with the code times rescaled so
@@ -724,6 +726,18 @@ across the period boundary. Both bias points print under the same names, so ever
      - vctrl_drop_mv, the largest mean of VCTRL at the port less VCTRL at a cell's tap driver over one
        period
      - at most 1 mV
+
+Code load and series resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every code node and end-pair node carries one shifter, so the load is matched by construction, and the
+first inverter of the shifter is all that the node sees. The odd codes cross late when the series resistor
+is half a pair, because the shifter's input is not linear and kicks back into the tap drivers (the design
+review, findings 15 and 20). With the dcell bench's load that error moved by a quarter of an LSB over the
+corners. With the shifter as drawn it moves by under 0.02 LSB (the table below), so the shifter's input is
+kept as the code load and the rest is trimmed with the series resistor. No linear capacitor is added. The
+10 fF capacitor of finding 25 on every node would cost 0.217 mA from VCTRL (see below), about a fifth of the
+line's current row, to remove an error that the trim already holds to 0.03 LSB.
 
 The series resistor is trimmed on the alternation of the line itself. One transient each of the
 capacitance-only extraction (``line.c.spice``) at the three corners, at the lock voltages of the bench's
@@ -753,10 +767,120 @@ means that the odd codes are late). The runs were made outside CI on 2026-12-22.
 
 The alternation falls linearly, by 0.14 to 0.15 LSB a micrometre, and crosses zero at 5.94 (tt), 5.82
 (ss_cold) and 6.09 um (ff_hot). 5.95 um balances ss_cold against ff_hot at about 0.02 LSB on this netlist.
-The code load stays the shifter's input as drawn. The bench's figures below are the check of that choice
-on the extraction with resistance, at both bias points.
+The bench's figures below are the check of that choice on the extraction with resistance, at both bias
+points.
 
-With the 5.95 um series resistor, the CI run of c340c5a gave (16 to 17 core-minutes a corner):
+Three more runs of the extracted line, outside CI on 2026-12-22 with the bench of commit 941d059, check the
+trim against what it cannot follow. The passives were swapped against the transistors (ss at -40 C and
+1.62 V with low resistors and capacitors, ff at 125 C and 1.98 V with high ones, from a study configuration
+that adds those two corners), and the input PMOS of every shifter was set to 1.2 and 0.8 times its width
+at tt, in the netlist and in a copy of the shifter schematic alike. The signed alternation is half the mean
+DNL of the even codes less that of the odd codes, read from the bench's crossing files (positive means
+that the odd codes are late; its magnitude is even_odd_lsb).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, bias point
+     - vctrl_lock_v
+     - max_dnl_lsb
+     - signed alternation
+     - w0_lsb
+     - w63_lsb
+     - ms_inl_lsb2
+   * - tt, lock
+     - 1.2652
+     - 0.116
+     - +0.007
+     - 0.884
+     - 1.021
+     - 0.020
+   * - tt, lock + 100 mV
+     -
+     - 0.131
+     - -0.016
+     - 0.869
+     - 1.075
+     - 0.017
+   * - ss, low passives, lock
+     - 1.4375
+     - 0.203
+     - -0.001
+     - 0.797
+     - 1.061
+     - 0.061
+   * - ss, low passives, lock + 100 mV
+     -
+     - 0.228
+     - -0.016
+     - 0.772
+     - 1.105
+     - 0.057
+   * - ff, high passives, lock
+     - 1.0820
+     - 0.060
+     - +0.011
+     - 0.940
+     - 1.008
+     - 0.005
+   * - ff, high passives, lock + 100 mV
+     -
+     - 0.072
+     - -0.014
+     - 0.928
+     - 1.054
+     - 0.006
+   * - tt, shifter input PMOS x 1.2, lock
+     - 1.2652
+     - 0.117
+     - +0.002
+     - 0.883
+     - 1.022
+     - 0.019
+   * - tt, shifter input PMOS x 1.2, lock + 100 mV
+     -
+     - 0.138
+     - -0.021
+     - 0.862
+     - 1.081
+     - 0.018
+   * - tt, shifter input PMOS x 0.8, lock
+     - 1.2651
+     - 0.111
+     - +0.012
+     - 0.889
+     - 1.016
+     - 0.020
+   * - tt, shifter input PMOS x 0.8, lock + 100 mV
+     -
+     - 0.113
+     - -0.008
+     - 0.887
+     - 1.056
+     - 0.016
+
+The alternation stays within 0.021 LSB in every run, so the trim holds at the crossings of the passives.
+The shifter PMOS at +-20 % moves max DNL by +0.001 and +0.007 LSB (x 1.2) and by -0.005 and -0.018 LSB
+(x 0.8) at the two bias points, and the alternation by under 0.006 LSB, because the tap edges are far
+slower than the tap spacing (finding 8). The largest DNL of every run is that of code 0. With the low
+passives at ss it reaches 0.23 LSB, and the mean square INL of 0.06 LSB2 comes mostly from code 0 standing
+apart from the rest (the mean INL of codes 1 to 63 is -0.22 LSB). No row runs that crossing. It is two
+thirds of the 0.09 LSB2 of the sigma(INL) row before any mismatch, so the mc bench must watch the start of
+the line.
+
+The supply current of the choice was taken from the capacitance-only line at tt and 1.2652 V, CLKREF
+running at 250 MHz, as the mean over the last 3 of 5 periods (tran 20p, one thread, outside CI on
+2026-12-22). The line as drawn took 1.9028 mA from VCTRL and 0.3803 mA from VDD. With the series resistors
+at 4.39 um it took 0.5 uA less, so the trim costs no current. With finding 25's capacitor
+(cap_mim_m3_1, 2.2 by 2.2 um) on all 71 nodes it took 0.2167 mA more from VCTRL and 0.6 uA less from VDD.
+By hand, C V f with the model's 11.05 fF for that capacitor (measured by a ramp in the same deck) gives
+3.49 uA a node and 0.248 mA for 71 nodes. The simulation gives 87 % of that, partly because the loaded
+nodes no longer settle within half a period (their summed swing fell from 89.8 to 84.9 V, which accounts
+for 0.234 mA).
+
+With the 5.95 um series resistor, the bench as it stands (``signoff sim signoff/tof64_sky130.toml line
+--corner tt,ss_cold,ff_hot`` on the working tree of the commit that added the line faults, 2026-12-22, five
+transients a corner) gave:
 
 .. list-table::
    :header-rows: 1
@@ -771,13 +895,13 @@ With the 5.95 um series resistor, the CI run of c340c5a gave (16 to 17 core-minu
      - 0.116
      - 0.007
      - 0.884
-     - 1.021
+     - 1.022
      - 0.020
    * - tt, lock + 100 mV
      - 0.131
      - 0.016
      - 0.869
-     - 1.075
+     - 1.073
      - 0.017
    * - ss_cold, lock
      - 0.178
@@ -789,22 +913,25 @@ With the 5.95 um series resistor, the CI run of c340c5a gave (16 to 17 core-minu
      - 0.145
      - 0.030
      - 0.855
-     - 1.100
+     - 1.101
      - 0.027
    * - ff_hot, lock
-     - 0.080
+     - 0.079
      - 0.027
-     - 0.920
+     - 0.921
      - 0.981
      - 0.014
    * - ff_hot, lock + 100 mV
-     - 0.085
-     - 0.004
-     - 0.915
-     - 1.021
-     - 0.012
+     - 0.086
+     - 0.005
+     - 0.914
+     - 1.016
+     - 0.011
 
-The lock voltages were 1.2652 (tt), 1.4385 (ss_cold) and 1.0811 V (ff_hot). 100 mV above lock the line
+The CI run of c340c5a, whose search took four transients and ended within 0.5 ps of 4 ns, gave the same
+figures within 0.005 LSB and lock voltages within 0.2 mV.
+
+The lock voltages were 1.2653 (tt), 1.4385 (ss_cold) and 1.0809 V (ff_hot). 100 mV above lock the line
 ran at D = 3.26 (tt), 3.24 (ss_cold) and 3.31 ns (ff_hot) before the rescaling. The
 largest DNL is that of code 0 at every point. The first run of the bench, with half a pair resistor and with
 resistance on the outputs of codes 0 and 64 alone, gave max_dnl_lsb of 0.26 to 0.81 and even_odd_lsb of
@@ -812,8 +939,8 @@ resistance on the outputs of codes 0 and 64 alone, gave max_dnl_lsb of 0.26 to 0
 and 64 about 30 ps late against a capacitance-only run, so every shifter output now has its wire
 resistance in the extraction.
 
-The CI run of c340c5a gave a largest drop of 3.17 (tt), 3.67 (ss_cold) and 2.73 mV (ff_hot), against
-1 mV, so line_vctrl_drop is on the pending list. A run of the drop part alone at tt (outside CI on
+The same run gave a largest drop of 3.17 (tt), 3.67 (ss_cold) and 2.73 mV (ff_hot), against 1 mV, as
+the CI run of c340c5a did, so line_vctrl_drop is on the pending list. A run of the drop part alone at tt (outside CI on
 2026-12-22) gave 2.25 to 3.19 mV over the 36 cells, so the drop is much the same at every cell. The point is the
 tap driver's source terminal, so the figure holds the drop across that driver's own contacts, which is
 about the same at every cell; a probe on the VCTRL rail beside each stage would separate the two.
@@ -821,6 +948,41 @@ about the same at every cell; a probe on the VCTRL rail beside each stage would 
 The extraction names the VCTRL point at each cell's tap driver ``vctrl_t<N>`` (``EXTRACT_PROBES``), so the
 bench can reach it. The drop is taken from the port, whose label sits at the middle of the metal5 strap, so it is
 an upper bound of the drop from the nearest feed point.
+
+Line faults
+~~~~~~~~~~~
+
+Three planted faults test the line bench (``tests/faults``). Each patch changes the netlist and the layout
+alike, through a variant leaf or the tiler, so that the faulty line still passes LVS. Sign-off applies each
+patch to a copy of the project, rebuilds every leaf, kitlock, the tiling and the extraction
+(``make -B build/sky130A/line.pex.spice``, because file times in the copy need not show what a patch
+changed) and runs line_dnl at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - max_dnl_lsb, lock / +100 mV
+   * - no_end_dummies
+     - the line without its dummies and end pairs; the cell ahead of stage 1 stays, because its output is
+       tap 0, so the line is the splitter, 33 cells and 32 pairs
+     - 0.952 / 0.935 at tt
+   * - double_interp_r
+     - the resistor from tap 16 to code 33 doubled, drawn as two resistors of 9.75 um in series in a variant
+       interp cell with a third resistor row
+     - 1.183 / 1.168 at tt
+   * - half_cross_nmos
+     - the cross-coupled NMOS pair of stage 16 at 2.25 um instead of 4.5 um, in a variant dcell with the
+       same fingers
+     - 0.106 / 0.118 (tt), 0.162 / 0.240 (ss_cold), 0.079 / 0.091 (ff_hot)
+
+The figures come from ``signoff sim signoff/tof64_sky130.toml line`` in patched copies of the working tree
+on 2026-12-22, with the bench of that tree. The first two faults fail line_dnl at tt by more than 0.4 LSB.
+half_cross_nmos does not. At tt and lock the tap-to-tap delays around stage 16 read 122.5, 116.4, 116.9 and
+123.1 ps against 125.4 ps elsewhere (crossings before the rescaling), so the fault takes about 23 ps out of
+eight codes, under 0.15 LSB a code, while the clean line leaves 0.32 LSB of margin. It is on the pending
+list with the DNL it reached. The stage is not made weaker to catch it.
 
 Cells not built yet
 -------------------

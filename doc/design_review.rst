@@ -75,8 +75,9 @@ First review
      - high
      - End pairs to the first pre-dummy and the first post-dummy with dummy shifters and samplers; the same
        shifter on every code.
-     - The dcell bench already loads its 36-cell line this way. Rows ``w0_lsb`` and ``w63_lsb`` of the line
-       bench and the ``no_end_dummies`` fault are not built yet.
+     - The dcell bench and the tiled line are built this way. The line bench prints ``w0_lsb`` and
+       ``w63_lsb`` at every corner (0.82 to 0.92 and 0.98 to 1.10 LSB), and the ``no_end_dummies`` fault
+       fails ``line_dnl`` (0.95 LSB at tt).
    * - 8
      - Odd codes sat behind 2.5 kOhm and even codes did not, and with tap edges faster than the tap spacing
        the midpoint crossing followed the buffer threshold.
@@ -84,8 +85,9 @@ First review
      - A series resistor of half a pair resistor before every even code, and a tap driver transition of at
        least twice the tap spacing.
      - The series cell; rows ``dcell_tap_rise`` and ``dcell_tap_fall`` (at least 250 ps at lock, every
-       corner). The line bench row ``even_odd_lsb`` and the run with the shifter PMOS at plus and minus 20 %
-       are not built yet.
+       corner); row ``line_even_odd`` of the line bench. The shifter's input PMOS at plus and minus 20 %
+       moved max DNL by at most 0.018 LSB and the alternation by under 0.006 LSB, in one run of the line
+       bench at tt outside CI (see :doc:`cells`).
    * - 9
      - W_63 equals one LSB less the midpoint delay less the phase error, which reached -0.51 LSB with the
        old budget.
@@ -194,9 +196,8 @@ The findings keep the numbering of that review.
      - The shifter's input is one inverter on VCTRL with at most 0.3 um2 of gate a device, and its latch
        is driven through a second inverter, so nothing kicks back into the code node. The code load and the
        series resistor are chosen on the extracted line by the worst case over the corners.
-     - The alternation with the shifter cell in place of the dcell bench's code load was run once outside
-       CI, on the extracted 36-cell line at the bench's lock voltage, codes 4 to 59 (see :doc:`cells`). Row
-       ``line_even_odd`` of the line bench is not built yet.
+     - Row ``line_even_odd`` of the line bench, at every corner and both bias points (at most 0.030 LSB
+       with the series resistor at 5.95 um); the trim study in :doc:`cells`.
    * - 16
      - CI time was almost all the dcell bench. Sign-off's decks loaded the sky130 models without
        ``set ngbehavior=hsa`` (17 s a reset against 4.7 s), and the netlists with wire resistance ran 3.5
@@ -240,8 +241,10 @@ The findings keep the numbering of that review.
      - high
      - A small, matched, near-linear load on every code node, or slower tap edges; any trim is chosen by
        the worst case over the three corners and both crossings of the passives.
-     - Row ``line_even_odd`` of the line bench at every corner and the crossings run outside CI; not
-       built yet.
+     - The load is the drawn shifter's input on every node, whose alternation moves by under 0.02 LSB over
+       the corners, and the series resistor is trimmed to 5.95 um by the worst corner. Row
+       ``line_even_odd`` at every corner, and the crossings of the passives run once outside CI (at most
+       0.016 LSB), see :doc:`cells`.
    * - 21
      - The line extracted with capacitance only locks about 65 mV below the real line, and the
        alternation moves from 0.38 to 0.28 LSB over 100 mV, so part of the row depends on a bias that is
@@ -249,7 +252,7 @@ The findings keep the numbering of that review.
      - medium
      - The line bench runs at its own lock point and 100 mV above it, each rescaled to D = T, and
        ``line_even_odd`` holds at both.
-     - Line bench; not built yet.
+     - Line bench, rows ``line_dnl`` and ``line_even_odd`` at both bias points.
    * - 22
      - Extraction with capacitance only makes each net one node, so rows set by long wires cannot fail:
        about 20 ps of STARTSTOP skew on a 400 um spine, 12.5 mV of VCTRL drop on a rail fed at one end,
