@@ -7,9 +7,10 @@ CONFIG := signoff/tof64_sky130.toml
 SPEC := specs/tof64.toml
 SIZE_KITS := sky130A ihp-sg13g2
 JOBS ?= $(shell nproc)
-# ngspice holds the extracted line in about 2.7 GB, so at most six runs go at once on the 24 GB
-# machines, whatever the core count
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# ngspice holds the extracted line in about 2.7 GB. Sign-off runs the line bench's three corners
+# at once, and splits its jobs evenly among the four faults, two each on 8 cores, so at most six
+# line runs go at once; keep that within the 24 GB of the machine when jobs or faults are added
+SIGNOFF_JOBS ?= $(JOBS)
 KITLOCK := target/release/kitlock
 
 LINE := --stages 32 --interp 2 --dummies 2

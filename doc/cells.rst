@@ -878,9 +878,8 @@ By hand, C V f with the model's 11.05 fF for that capacitor (measured by a ramp 
 nodes no longer settle within half a period (their summed swing fell from 89.8 to 84.9 V, which accounts
 for 0.234 mA).
 
-With the 5.95 um series resistor, the bench as it stands (``signoff sim signoff/tof64_sky130.toml line
---corner tt,ss_cold,ff_hot`` on the working tree of the commit that added the line faults, 2026-12-22, five
-transients a corner) gave:
+With the 5.95 um series resistor, the CI run of 479393b on a clean clone gave (five transients and 10.3 to
+11.4 core-minutes a corner, against six transients and 15.4 to 16.7 core-minutes in the CI run of c340c5a):
 
 .. list-table::
    :header-rows: 1
@@ -940,7 +939,12 @@ and 64 about 30 ps late against a capacitance-only run, so every shifter output 
 resistance in the extraction.
 
 The same run gave a largest drop of 3.17 (tt), 3.67 (ss_cold) and 2.73 mV (ff_hot), against 1 mV, as
-the CI run of c340c5a did, so line_vctrl_drop is on the pending list. A run of the drop part alone at tt (outside CI on
+the CI run of c340c5a did, so line_vctrl_drop is on the pending list. A DC solve of the extracted rails
+(outside CI on 2026-12-22, 1.5 mA spread over the source and bulk terminals of the line row) puts both
+ports at the lower left corner of their straps, not at the labels in the middle, so the bench feeds the
+line from its left end. Most of the VSS drop is in its 3 um metal4 strap (3.3 of 4.3 mV at the far end),
+and most of the VCTRL drop is in the leaf's own source contacts and the single-cut via stacks (1.8 of
+2.0 mV). A run of the drop part alone at tt (outside CI on
 2026-12-22) gave 2.25 to 3.19 mV over the 36 cells, so the drop is much the same at every cell. The point is the
 tap driver's source terminal, so the figure holds the drop across that driver's own contacts, which is
 about the same at every cell; a probe on the VCTRL rail beside each stage would separate the two.
@@ -967,22 +971,25 @@ changed) and runs line_dnl at every corner.
    * - no_end_dummies
      - the line without its dummies and end pairs; the cell ahead of stage 1 stays, because its output is
        tap 0, so the line is the splitter, 33 cells and 32 pairs
-     - 0.952 / 0.935 at tt
+     - 0.952 / 0.938 (tt), 0.955 / 0.941 (ss_cold), 0.916 / 0.891 (ff_hot)
    * - double_interp_r
      - the resistor from tap 16 to code 33 doubled, drawn as two resistors of 9.75 um in series in a variant
        interp cell with a third resistor row
-     - 1.183 / 1.168 at tt
+     - 1.183 / 1.166 (tt), 1.171 / 1.229 (ss_cold), 1.168 / 1.144 (ff_hot)
    * - half_cross_nmos
      - the cross-coupled NMOS pair of stage 16 at 2.25 um instead of 4.5 um, in a variant dcell with the
        same fingers
-     - 0.106 / 0.118 (tt), 0.162 / 0.240 (ss_cold), 0.079 / 0.091 (ff_hot)
+     - 0.106 / 0.119 (tt), 0.162 / 0.241 (ss_cold), 0.078 / 0.091 (ff_hot)
 
-The figures come from ``signoff sim signoff/tof64_sky130.toml line`` in patched copies of the working tree
-on 2026-12-22, with the bench of that tree. The first two faults fail line_dnl at tt by more than 0.4 LSB.
-half_cross_nmos does not. At tt and lock the tap-to-tap delays around stage 16 read 122.5, 116.4, 116.9 and
-123.1 ps against 125.4 ps elsewhere (crossings before the rescaling), so the fault takes about 23 ps out of
-eight codes, under 0.15 LSB a code, while the clean line leaves 0.32 LSB of margin. It is on the pending
-list with the DNL it reached. The stage is not made weaker to catch it.
+The figures are those of the fault runs in the CI run of 479393b on a clean clone. The first two faults
+fail line_dnl at every corner by more than 0.39 LSB. In runs of the faults at tt outside CI on 2026-12-22,
+with the bench of 941d059, no_end_dummies failed at codes 62 and 63 (-0.95 and -0.71 LSB), because tap 32
+then has a pair on one side only, and double_interp_r at code 32 (+1.18 LSB), because code 33 and tap 17
+cross late. half_cross_nmos does not fail. In the same run at tt and lock, the tap-to-tap delays around
+stage 16 read 122.5, 116.4, 116.9 and 123.1 ps against 125.4 ps elsewhere (crossings before the
+rescaling), so the fault takes about 23 ps out of eight codes, under 0.15 LSB a code, while the clean line
+leaves 0.32 LSB of margin. It is on the pending list with the DNL it reached. The stage is not made
+weaker to catch it.
 
 Cells not built yet
 -------------------
