@@ -21,7 +21,8 @@ or met yet is listed in `signoff/pending`, one row each with its reason.
 Both start from a fresh machine of the project's kind. `make check` fails when a test fails or sign-off ends
 in SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs what is missing, calls `make` and
 `make check`, and prints the pending list, the number of cores, the wall time of each step and the wall
-time and core-minutes of every bench and corner of the sign-off run (`kitlock runtimes`).
+time and core-minutes of every bench and corner of the sign-off run and of each fault that re-simulates a
+row (`kitlock runtimes`).
 
 kitlock's own commands:
 
