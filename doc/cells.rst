@@ -730,14 +730,15 @@ across the period boundary. Both bias points print under the same names, so ever
 Code load and series resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every code node and end-pair node carries one shifter, so the load is matched by construction, and the
-first inverter of the shifter is all that the node sees. The odd codes cross late when the series resistor
-is half a pair, because the shifter's input is not linear and kicks back into the tap drivers (the design
-review, findings 15 and 20). With the dcell bench's load that error moved by a quarter of an LSB over the
-corners. With the shifter as drawn it moves by under 0.02 LSB (the table below), so the shifter's input is
-kept as the code load and the rest is trimmed with the series resistor. No linear capacitor is added. The
-10 fF capacitor of finding 25 on every node would cost 0.217 mA from VCTRL (see below), about a fifth of the
-line's current row, to remove an error that the trim already holds to 0.03 LSB.
+Every code node and end-pair node carries one shifter, so the load is matched by construction, and the first
+inverter of the shifter is all that the node sees. The odd codes cross late when the series resistor is half
+a pair, because the shifter's input is not linear and kicks back into the tap drivers (the design review,
+findings 15 and 20). With the dcell bench's load that error moved by a quarter of an LSB over the corners.
+With the shifter as drawn it moves by 0.018 LSB at half a pair and by under 0.05 LSB at 6.5 um (the table
+below), so the shifter's input is kept as the code load and the rest is trimmed with the series resistor. No
+linear capacitor is added. The 10 fF capacitor of finding 25 on every node would cost 0.217 mA from VCTRL
+(see below), about a fifth of the line's current row, to remove an error that the trim already holds to 0.03
+LSB.
 
 The series resistor is trimmed on the alternation of the line itself. One transient each of the
 capacitance-only extraction (``line.c.spice``) at the three corners, at the lock voltages of the bench's
@@ -940,9 +941,9 @@ resistance in the extraction.
 
 The same run gave a largest drop of 3.17 (tt), 3.67 (ss_cold) and 2.73 mV (ff_hot), against 1 mV, as
 the CI run of c340c5a did, so line_vctrl_drop is on the pending list. A DC solve of the extracted rails
-(outside CI on 2026-12-22, 1.5 mA spread over the source and bulk terminals of the line row) puts both
-ports at the lower left corner of their straps, not at the labels in the middle, so the bench feeds the
-line from its left end. Most of the VSS drop is in its 3 um metal4 strap (3.3 of 4.3 mV at the far end),
+(outside CI on 2026-12-22, 1.5 mA spread over the source and bulk terminals of the line row) shows that
+the extraction puts both ports at the lower left corner of their straps, not at the labels in the middle,
+so the bench feeds the line from its left end. Most of the VSS drop is in its 3 um metal4 strap (3.3 of 4.3 mV at the far end),
 and most of the VCTRL drop is in the leaf's own source contacts and the single-cut via stacks (1.8 of
 2.0 mV). A run of the drop part alone at tt (outside CI on
 2026-12-22) gave 2.25 to 3.19 mV over the 36 cells, so the drop is much the same at every cell. The point is the
