@@ -289,7 +289,8 @@ sampler. The two cells form a column under the line, the shifter on top.
 
 Whatever hangs on a code (sampler, phase detector, dummy sampler) loads the shifter's buffer and never the
 code node. Codes 0 and 64 feed the phase detector from their shifters, so both detector inputs see the same
-path.
+path. Those two nets also clock the samplers of codes 0 and 64, so the detector's input delays codes 0 and 64
+alone and the line fails max_dnl with it. line_dnl holds only with nothing on code0 and code64.
 
 Every code time is taken at a shifter output, so the spread of the shifter delay lands on its code. The
 input inverter decides when the shifter switches, and its NMOS alone sets that threshold, because the code
@@ -302,9 +303,11 @@ part of the delay that the latch adds.
 The sampler inverts ``d`` ahead of its first stage, so that with STARTSTOP low the precharged node holds and
 only the clock gates switch. Its flip-flop output is high only while the clock is high after a sampled 1; the
 hit latch holds the result. RSTN low holds the precharged node high and cuts its evaluation path, so the
-flip-flop is cleared together with the latch and no hit comes back when RSTN rises. The ``d`` inverter's
-PMOS is drawn long, so that a falling STARTSTOP reaches the first stage as late as a rising one, and a window
-of set latches is as long as the STARTSTOP window.
+flip-flop is cleared together with the latch and no hit comes back when RSTN rises with STARTSTOP low.
+Released while STARTSTOP and the clock are high, the flip-flop evaluates at once and sets its hit. The ``d``
+inverter's PMOS is drawn long, so that a falling STARTSTOP reaches the first stage as late as a rising one,
+and a window of set latches is as long as the STARTSTOP window for 100 ps edges at ``d``. With slower edges
+the two windows differ, so the count depends on how STARTSTOP is driven.
 
 Floorplan
 ~~~~~~~~~
@@ -566,13 +569,16 @@ and LEF are committed in ``views/sky130A/`` and held equal to the rebuilt ones b
      - reference into the splitter
    * - startstop
      - metal2, bottom edge
-     - root of the STARTSTOP tree into every sampler's ``d``
+     - root of the STARTSTOP tree into every sampler's ``d``; drive from a sky130_fd_sc_hd__buf_16 or
+       stronger; the window of set latches depends on its edges
    * - rstn
      - metal1, left edge
-     - clears every sampler
+     - clears every sampler when held low for at least 2 ns from a driver as strong as
+       sky130_fd_sc_hd__buf_8
    * - code0, code64
      - metal3, over the shifters of codes 0 and 64
-     - shifter outputs of codes 0 and 64, for the phase detector
+     - shifter outputs of codes 0 and 64, which also clock their samplers; any load here moves those two
+       codes
    * - hit0 to hit63
      - metal2, bottom edge
      - sampler hits, one under each code's column

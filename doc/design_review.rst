@@ -160,7 +160,8 @@ the sky130 configuration and on the pending list.
        every INL by -0.4 LSB, 0.16 LSB2 against the 0.09 limit, while the mc bench on the bare line still
        passes.
      - medium
-     - An identical buffer on every code shifter output, so the detector wiring loads no code.
+     - An identical buffer on every code shifter output, so the detector wiring loads no code. That buffer
+       is not drawn: code0 and code64 are the shifter outputs that clock the samplers of codes 0 and 64.
      - Row ``tof64_inl_total`` (the INL of the locked tof64 run added to the mc result, at 0.09 LSB2); not
        built yet.
    * - S4

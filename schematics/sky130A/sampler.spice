@@ -5,7 +5,8 @@
 .subckt sampler clk d rstn hit vdd vss
 
 * d inverter; xpd is long to delay the first stage on a falling d by as much as the clocked
-* pull-up delays it on a rising d, so the window that the latches read is as long as STARTSTOP
+* pull-up delays it on a rising d, so that with 100 ps edges at d the window that the latches
+* read is as long as STARTSTOP; with slower edges the two differ
 xpd dn d vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.42
 xnd dn d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 
